@@ -1,0 +1,53 @@
+# hushrail build and test targets
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES      := bias ota vco_cell vco_bias phase_buffer nopg fc_switch
+NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
+RTL         := rtl/phase_counter.sv
+BANK        := build/cosim/phase_counter_bank.vvp
+LOGGER      := build/cosim/edge_logger.vvp
+LOGGER_OPEN := build/cosim/edge_logger_open.vvp
+CONFIG      := signoff/hushrail.toml
+export TMPDIR := /tmp
+
+.PHONY: all netlist cosim test check stair clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem fails without its folder in HOME, and in bursts without undo_type memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+cosim: $(BANK) $(LOGGER) $(LOGGER_OPEN)
+
+$(BANK): $(RTL) benches/cosim/phase_counter_bank.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+test:
+	tclsh tests/all.tcl
+
+check: all test
+	signoff run $(CONFIG)
+
+stair: all
+	signoff sim $(CONFIG) stair --corner tt
+	tclsh scripts/stair_report.tcl build/signoff/hushrail.sim.stair/spec/stair/tt
+
+clean:
+	rm -rf build spec
+
+$(LOGGER): benches/cosim/edge_logger.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+$(LOGGER_OPEN): benches/cosim/edge_logger.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -P edge_logger.LOG='"edges_open.txt"' -o $@ $^

@@ -1,0 +1,112 @@
+* hushrail ota bench: integrator loop broken at the OTA output, .ac
+
+* supplies and bias
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+ibench vdda ibias 10u
+rbench vdda ibias 10Meg
+xbias vdda vssa ibias en nbias pbias bias
+
+* vcm from the bench
+vcm_drive vcm_drive 0 0.45
+rcm vcm_drive vcm 10k
+ccm vcm 0 100p
+
+xota vdda vssa vcm sum out pbias en ota
+
+* summing node, as in the integrator
+vrail rail 0 1.15
+xra rail sum vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
+xrb sum vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
+xc1 sum vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
+csum sum 0 60f
+
+* C2 closes the loop from the test node
+xc2 ret sum cap_cmim w=39.1e-6 l=39.1e-6 m=1
+
+* output load: V-to-I input device, wire, and a replica of C2 into a copy of sum
+xvtoi vssa out vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+cwire out 0 20f
+xc2r out sumr cap_cmim w=39.1e-6 l=39.1e-6 m=1
+xrar rail sumr vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
+xrbr sumr vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
+xc1r sumr vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
+csumr sumr 0 {60f+cin}
+.param cin=50f
+
+* DC servo in place of the switched capacitor
+* It holds out near vdd-0.5 V, where vctrl sits in the closed loop. Its 1e9 s
+* low pass leaves it open at every frequency of the .ac sweep, and its current
+* is limited to keep the operating point search away from a gate far above vdda.
+rflt out flt 1G
+cflt flt 0 1
+vtarget target 0 {vdd-0.5}
+bservo 0 sum i=20u*tanh((v(flt)-v(target))/0.05)
+.nodeset v(sum)=0.45 v(out)={vdd-0.5}
+eret ret0 0 flt 0 1
+vtest ret ret0 dc 0 ac 1
+
+.control
+set num_threads=1
+save out sum vcm ret
+op
+print v(out) v(sum) v(vcm)
+ac dec 100 10 10g
+
+* loop gain and OTA open-loop gain
+let loop = -v(out)/v(ret)
+let ota = v(out)/(v(vcm)-v(sum))
+let loopmag = mag(loop)
+let otamag = mag(ota)
+let loopph = 180/pi*cph(loop)
+let f = real(frequency)
+let n = length(f)
+
+* first fall of |loop| through 1
+let ix = -1
+let i = 1
+while i < n
+  if loopmag[i-1] >= 1 and loopmag[i] < 1
+    let ix = i
+    break
+  end
+  let i = i + 1
+end
+
+* first fall of |ota| through 1
+let jx = -1
+let i = 1
+while i < n
+  if otamag[i-1] >= 1 and otamag[i] < 1
+    let jx = i
+    break
+  end
+  let i = i + 1
+end
+
+if ix < 1 or jx < 1
+  echo "error: unity crossing not found"
+  quit 1
+end
+
+let k = ix
+let t = ln(loopmag[k-1])/(ln(loopmag[k-1])-ln(loopmag[k]))
+let fu = exp(ln(f[k-1])+t*(ln(f[k])-ln(f[k-1])))
+let pm = 180+loopph[k-1]+t*(loopph[k]-loopph[k-1])
+let k = jx
+let t = ln(otamag[k-1])/(ln(otamag[k-1])-ln(otamag[k]))
+let fo = exp(ln(f[k-1])+t*(ln(f[k])-ln(f[k-1])))
+
+* gain_db is the OTA open-loop gain at 10 Hz; the loop gain there is tiny
+* because C2 feeds a resistive sum node.
+let gain = db(otamag[0])
+let fu_mhz = fu/1e6
+let fo_mhz = fo/1e6
+echo "pm_deg = $&pm"
+echo "gbw_mhz = $&fo_mhz"
+echo "gain_db = $&gain"
+echo "loop_ugf_mhz = $&fu_mhz"
+.endc
+.end

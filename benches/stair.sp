@@ -1,0 +1,78 @@
+hushrail staircase: transistor monitor and 32 phase counters
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/hushrail.spice
+
+* timing in 100 MHz clock edges
+* Edge n rises at 5 ns + (n-1)*10 ns. Copy 0 takes its window boundaries at
+* input-sample edges 35 + 32*m, so the steps sit 1 ns after such an edge and
+* each 48-clock level holds one whole window of copy 0 or of copy 16.
+.csparam step_edge=323
+.csparam level_clocks=48
+.param step_edge=323 level_clocks=48
+.param t_step1={5n + (step_edge-1)*10n + 1n}
+.param t_step2={t_step1 + level_clocks*10n}
+.param t_step3={t_step2 + level_clocks*10n}
+.param t_step4={t_step3 + level_clocks*10n}
+.csparam t_stop={t_step4 + level_clocks*10n + 100n}
+.param edge=1n
+
+* supplies and references
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 2
+cdda vdda 0 200p
+vssa vssa 0 0
+iref vdda ibias 10u
+rref vdda ibias 20meg
+vcm_src vcm_src 0 0.45
+rcm vcm_src vcm 10k
+ccm vcm 0 100p
+
+* enable and rail staircase
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_src en 100
+vrail_src rail_src 0 pwl(0 1.10 {t_step1} 1.10 {t_step1+edge} 0.95
++ {t_step2} 0.95 {t_step2+edge} 1.10 {t_step3} 1.10 {t_step3+edge} 1.25
++ {t_step4} 1.25 {t_step4+edge} 1.40)
+rrail rail_src vrail 100
+
+xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
+
+* flip-flop input and wire on every phase
+cload0 ph0 0 28f
+cload1 ph1 0 28f
+cload2 ph2 0 28f
+cload3 ph3 0 28f
+cload4 ph4 0 28f
+cload5 ph5 0 28f
+cload6 ph6 0 28f
+cload7 ph7 0 28f
+cload8 ph8 0 28f
+cload9 ph9 0 28f
+cload10 ph10 0 28f
+cload11 ph11 0 28f
+cload12 ph12 0 28f
+cload13 ph13 0 28f
+cload14 ph14 0 28f
+
+* counter clock and reset
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
+
+* phase counters
+adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
+.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
+aanalog [valid flag] [valid_a flag_a] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+
+.control
+set num_threads=1
+save v(vrail) v(xdut.vctrl) v(xdut.sum) v(flag_a) v(valid_a) v(ph0)
+tran 0.1n $&t_stop
+echo "step_edge $&step_edge" > stair_steps.txt
+echo "level_clocks $&level_clocks" >> stair_steps.txt
+echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt
+.endc
+.end

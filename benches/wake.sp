@@ -1,0 +1,79 @@
+hushrail wake-up: enable after 1 us with the rail at 1.2 V
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/hushrail.spice
+
+.csparam t_enable=1u
+.csparam t_stop=4u
+.csparam vdd_value={vdd}
+.param t_enable=1u
+
+* supplies and references
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 2
+cdda vdda 0 200p
+vssa vssa 0 0
+iref vdda ibias 10u
+rref vdda ibias 20meg
+vcm_src vcm_src 0 0.45
+rcm vcm_src vcm 10k
+ccm vcm 0 100p
+
+* enable and rail
+ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
+ren en_src en 100
+vrail_src rail_src 0 1.2
+rrail rail_src vrail 100
+
+xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
+
+* flip-flop input and wire on every phase
+cload0 ph0 0 28f
+cload1 ph1 0 28f
+cload2 ph2 0 28f
+cload3 ph3 0 28f
+cload4 ph4 0 28f
+cload5 ph5 0 28f
+cload6 ph6 0 28f
+cload7 ph7 0 28f
+cload8 ph8 0 28f
+cload9 ph9 0 28f
+cload10 ph10 0 28f
+cload11 ph11 0 28f
+cload12 ph12 0 28f
+cload13 ph13 0 28f
+cload14 ph14 0 28f
+
+* counter clock and reset
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
+
+* phase counters and the edge probe on ph0
+adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
+.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
+aprobe [ph0_d] [ph0_probe] probe
+.model probe d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/edge_logger.vvp"] delay=10p
+
+.control
+set num_threads=1
+save v(vcm) i(vdda) i(vrail_src) v(xdut.vctrl)
+tran 0.2n $&t_stop
+meas tran i_disabled avg i(vdda) from=0.5u to=0.95u
+meas tran i_enabled avg i(vdda) from=3u to=4u
+meas tran i_rail avg i(vrail_src) from=3u to=4u
+meas tran vcm_max max v(vcm)
+meas tran vcm_min min v(vcm)
+meas tran vctrl_disabled avg v(xdut.vctrl) from=0.5u to=0.95u
+echo "vdd = $&vdd_value" > wake_values.txt
+echo "t_enable = $&t_enable" >> wake_values.txt
+echo "i_disabled = $&i_disabled" >> wake_values.txt
+echo "i_enabled = $&i_enabled" >> wake_values.txt
+echo "i_rail = $&i_rail" >> wake_values.txt
+echo "v_rail = 1.2" >> wake_values.txt
+echo "vcm_max = $&vcm_max" >> wake_values.txt
+echo "vcm_min = $&vcm_min" >> wake_values.txt
+echo "vcm_nominal = 0.45" >> wake_values.txt
+.endc
+.end

@@ -1,0 +1,44 @@
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts wake.tcl]
+
+set values [dict create vdd 1.2 t_enable 1e-6 i_disabled -2e-9 i_enabled -100e-6 \
+                i_rail -10e-6 v_rail 1.2 vcm_max 0.452 vcm_min 0.447 vcm_nominal 0.45]
+
+test power "supply and rail power add, delivered currents are negative" -body {
+    format %.3f [wake::power_uw $values]
+} -result 132.000
+
+test power-missing "a missing current fails" -body {
+    wake::power_uw [dict remove $values i_rail]
+} -returnCodes error -match glob -result {*no value named i_rail*}
+
+test vcm-low "the larger excursion below nominal is taken" -body {
+    format %.3f [wake::vcm_excursion_mv $values]
+} -result 3.000
+
+test vcm-high "the larger excursion above nominal is taken" -body {
+    format %.3f [wake::vcm_excursion_mv [dict set values vcm_max 0.454]]
+} -result 4.000
+
+test settle-from-enable "settling counts from the enable" -body {
+    # 40 ns periods from 1000 ns except one 45 ns period ending at 1485 ns
+    set edges {}
+    for {set time 1000} {$time <= 1440} {incr time 40} { lappend edges $time }
+    for {set time 1485} {$time <= 3005} {incr time 40} { lappend edges $time }
+    lassign [wake::settle_us $values $edges] settle final
+    list [format %.3f $settle] [format %.3f $final]
+} -result {0.485 25.000}
+
+test settle-before-enable "a record that settles before enable fails" -body {
+    set edges {}
+    for {set time 0} {$time <= 3000} {incr time 40} { lappend edges $time }
+    wake::settle_us $values $edges
+} -returnCodes error -match glob -result {*before it was enabled*}
+
+test flags "raised flags are counted" -body {
+    wake::flags_raised {{0 100 120 1 0} {1 101 90 1 1} {0 132 90 1 1}}
+} -result 2
+
+cleanupTests
