@@ -4,13 +4,15 @@ hushrail staircase: transistor monitor and 32 phase counters
 .include $ROOT/spice/hushrail.spice
 
 * timing in 100 MHz clock edges
-* Edge n rises at 5 ns + (n-1)*10 ns. Copy 0 takes its window boundaries at
-* input-sample edges 35 + 32*m, so the steps sit 1 ns after such an edge and
-* each 48-clock level holds one whole window of copy 0 or of copy 16.
-.csparam step_edge=323
+* Reset rises after the enable, so copy k leaves reset at edge k+1 and every
+* copy has its own window placement. Edge n rises at 15 ns + n*10 ns. Copy 0
+* takes its window boundaries at input-sample edges 2 + 32*m, so the steps sit
+* 1 ns after such an edge and each 48-clock level holds one whole window of
+* copy 0 or of copy 16. All 32 copies are qualified before the first step.
+.csparam step_edge=322
 .csparam level_clocks=48
-.param step_edge=323 level_clocks=48
-.param t_step1={5n + (step_edge-1)*10n + 1n}
+.param step_edge=322 level_clocks=48
+.param t_step1={15n + step_edge*10n + 1n}
 .param t_step2={t_step1 + level_clocks*10n}
 .param t_step3={t_step2 + level_clocks*10n}
 .param t_step4={t_step3 + level_clocks*10n}
@@ -57,7 +59,7 @@ cload14 ph14 0 28f
 
 * counter clock and reset
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
+vrst rst 0 pwl(0 0 22n 0 22.05n {vdd})
 
 * phase counters
 adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital

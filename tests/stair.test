@@ -9,7 +9,7 @@ proc records {} { stair::read_log [file join $::cases phase_counter_bank.log] }
 
 test steps-read "the step file parses" -body {
     steps
-} -result {step_edge 323 level_clocks 48 levels {0.95 1.10 1.25 1.40}}
+} -result {step_edge 322 level_clocks 48 levels {0.95 1.10 1.25 1.40}}
 
 test steps-missing-levels "a step file without levels fails" -body {
     stair::read_steps [file join $cases no_levels.txt]
@@ -44,7 +44,7 @@ test min-rise "smallest rise over both copies" -body {
 
 test min-rise-other-copy "the smallest rise is found in copy 0 too" -body {
     set records [lmap record [records] {
-        if {[lindex $record 0] == 0 && [lindex $record 1] == 453} { lset record 2 240 }
+        if {[lindex $record 0] == 0 && [lindex $record 1] == 452} { lset record 2 240 }
         set record
     }]
     stair::min_rise [steps] $records
@@ -52,7 +52,7 @@ test min-rise-other-copy "the smallest rise is found in copy 0 too" -body {
 
 test min-rise-fall "a falling level gives a negative rise" -body {
     set records [lmap record [records] {
-        if {[lindex $record 1] == 517} { lset record 2 250 }
+        if {[lindex $record 1] == 516} { lset record 2 250 }
         set record
     }]
     stair::min_rise [steps] $records
@@ -64,14 +64,14 @@ test code-error "worst level against the datasheet line, in mV" -body {
 
 test code-error-copy-0 "the worst level is found in copy 0 too" -body {
     set records [lmap record [records] {
-        if {[lindex $record 0] == 0 && [lindex $record 1] == 517} { lset record 2 320 }
+        if {[lindex $record 0] == 0 && [lindex $record 1] == 516} { lset record 2 320 }
         set record
     }]
     format %.3f [stair::code_error [steps] $records]
 } -result 29.485
 
 test missing-window "a level without a whole window fails" -body {
-    set records [lsearch -all -inline -not -index 1 [records] 405]
+    set records [lsearch -all -inline -not -index 1 [records] 404]
     stair::min_rise [steps] $records
 } -returnCodes error -match glob -result {*no whole window*}
 
@@ -80,8 +80,8 @@ proc flag_records {delays} {
     set records {}
     set copy 0
     foreach delay $delays {
-        foreach close [list 300 [expr {323 + $delay - 10}] [expr {323 + $delay}] 500] {
-            lappend records [list $copy $close 100 1 [expr {$close == 323 + $delay}]]
+        foreach close [list 300 [expr {322 + $delay - 10}] [expr {322 + $delay}] 500] {
+            lappend records [list $copy $close 100 1 [expr {$close == 322 + $delay}]]
         }
         incr copy
     }
@@ -106,7 +106,7 @@ test flag-never "a copy that never raises the flag counts to its last window" -b
         set record
     }]
     stair::flag_delay [steps] $records
-} -cleanup { set stair::copies 32 } -result {177 1 {}}
+} -cleanup { set stair::copies 32 } -result {178 1 {}}
 
 test flag-early "a flag before the step is reported" -body {
     set stair::copies 2
