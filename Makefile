@@ -8,7 +8,6 @@ NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := rtl/phase_counter.sv
 BANK        := build/cosim/phase_counter_bank.vvp
 LOGGER      := build/cosim/edge_logger.vvp
-LOGGER_OPEN := build/cosim/edge_logger_open.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
@@ -25,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-cosim: $(BANK) $(LOGGER) $(LOGGER_OPEN)
+cosim: $(BANK) $(LOGGER)
 
 $(BANK): $(RTL) benches/cosim/phase_counter_bank.sv
 	@mkdir -p build/cosim
@@ -48,6 +47,3 @@ $(LOGGER): benches/cosim/edge_logger.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-$(LOGGER_OPEN): benches/cosim/edge_logger.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P edge_logger.LOG='"edges_open.txt"' -o $@ $^

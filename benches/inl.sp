@@ -73,10 +73,8 @@ coload14 oph14 0 28f
 * edge probes on ph0 of each ring
 adigital [ph0 oph0] [ph0_d oph0_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aprobe [ph0_d] [ph0_probe] probe
+aprobe [ph0_d oph0_d] [ph0_probe oph0_probe] probe
 .model probe d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/edge_logger.vvp"] delay=10p
-aprobe_open [oph0_d] [oph0_probe] probe_open
-.model probe_open d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/edge_logger_open.vvp"] delay=10p
 
 .control
 set num_threads=1

@@ -48,13 +48,11 @@ cload14 ph14 0 28f
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
 
-* phase counters and the edge probe on ph0
+* phase counters, which also log the edges of ph0
 adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
 .model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
-aprobe [ph0_d] [ph0_probe] probe
-.model probe d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/edge_logger.vvp"] delay=10p
 
 .control
 set num_threads=1

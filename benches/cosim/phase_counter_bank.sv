@@ -1,7 +1,8 @@
-// Staircase testbench wrapper for ngspice d_cosim: 32 phase counters whose
-// resets release one clock apart, so together they see every window
-// placement. Each window close is written to a log that the staircase
-// measurement reads; copy 0 is also driven back into the circuit.
+// Testbench wrapper for ngspice d_cosim: 32 phase counters whose resets
+// release one clock apart, so together they see every window placement.
+// Each window close is written to a log for the measurements, copy 0 is
+// driven back into the circuit, and the rising edges of ph[0] are logged
+// too, because ngspice hosts one Icarus simulation a run.
 
 `timescale 1ns / 1ps
 
@@ -89,6 +90,16 @@ module phase_counter_bank #(
         $fflush(log_file);
       end
     end
+  end
+
+  // edge log of ph[0]
+  int edge_file;
+
+  initial edge_file = $fopen("edges.txt", "w");
+
+  always @(posedge ph[0]) begin
+    $fwrite(edge_file, "%0.4f\n", $realtime);
+    $fflush(edge_file);
   end
 
 endmodule
