@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started,
+by reading and calculation: ordinary operation, limits and mode changes, and
+the budgets. Each finding below was worked as a concrete failing case, and
+the plan was changed where the table says so. No limit of the specification
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Staircase at ss_hot. With V0 = 0.75 V and a loop gain g of 0.8 at
+       105 C, the 0.95 to 1.10 V rise comes to 46 to 51 counts after the
+       step deficit, quantization and phase ripple, and the V-to-I floor.
+     - serious
+     - V0 = 0.78 V, 56.5 MHz/V, C2 = 2.3 pF (g = 1.14 at 105 C), floor of at
+       most 0.5 MHz. Budget 66.1 - 8.3 - 0.5 - 6, at least 51 counts.
+     - stair bench at every CI corner (``stair.min_rise_counts``). The
+       make target with the steps moved through 8 sub-clock offsets is not
+       built yet.
+   * - 2
+     - Staircase placement. 48-clock levels and 32-clock windows leave a whole
+       window in every level only for steps on a window boundary or 16 clocks
+       after one; other placements read rises as low as 35 counts.
+     - serious
+     - Steps sit on the window boundaries of counter copy 0, and copies 0 and
+       16 are read, each level from the window wholly inside it.
+     - stair bench; the placement is in the bench and in the datasheet.
+   * - 3
+     - Loop gain rule. The fixed-rate map (stable for g < 2) does not apply:
+       dumps come every 15 ring edges and the V-to-I is exponential, so the
+       dump-to-dump map contracts by e^-g and cannot ring.
+     - serious
+     - g is limited by the in-cycle frequency swing and the phase ripple, and
+       the V-to-I stays exponential up to the in-cycle peak (about 100 MHz at
+       ff_cold).
+     - wake bench at every CI corner (``wake.settle_us``); the stair
+       waveform at tt. A step at ff_cold showing the in-cycle peak is not
+       run yet.
+   * - 4
+     - Ripple SFDR at ss_hot. The log curve's open-loop HD2 at m = 0.38 is
+       -20 dBc; at g = 0.8 the closed-loop HD2 is -46.8 dBc, and a 1 MHz floor
+       takes it below 46 dB.
+     - serious
+     - g = 1.14 at 105 C, V0 = 0.78 V, floor of at most 0.5 MHz, and a spur
+       budget.
+     - Not built yet: the model bench and its known-answer test stand in the
+       pending list.
+   * - 5
+     - OTA ramp error. Between dumps vctrl ramps at f C1 Vcm / C2, which needs
+       an OTA input error of 4.7 mV at 80 MHz GBW. Packets leave at that error
+       while RA sees the average, which bends the transfer by about 0.2 %.
+     - serious
+     - OTA GBW of at least 125 MHz at ss_hot with 60 degrees of margin; the
+       INL budget carries the term.
+     - inl bench prints the sum error at each packet release
+       (``inl.sum_error_mv_N``) beside ``inl.closed_pct``. The first OTA
+       reaches 116 MHz at ss_hot.
+   * - 6
+     - Sum settling. At 80 MHz GBW the 30 to 39 mV dump step decays to 0.4 to
+       0.9 mV within the 10 ns dump phase.
+     - minor
+     - Same GBW as finding 5.
+     - inl bench; the crossing of ss devices with bcs passives is not run
+       yet.
+   * - 7
+     - Model agreement. Each dump pulls sum about 3 mV below Vcm on average,
+       a shift of 2.8 counts (1.1 % of span) that a model holding RA and RB
+       at Vcm misses.
+     - minor
+     - The model takes RA and RB currents from its own sum voltage.
+     - Not built yet: the model stands in the pending list.
+   * - 8
+     - CI time. Thirty whole-loop offset samples at four corners and the fault
+       reruns take CI to about 58 minutes, and past its limit if gear
+       integration doubles the cost.
+     - serious
+     - The offset bench holds the integrator, fc_switch and nopg only,
+       clocked by the bench, at tt.
+     - The README records the CPU time of each bench and of one whole run.
+   * - 9
+     - Flag delay. The flag changes once per window, so its worst delay is
+       the clocks to the next window, plus 32, plus latency: 66 or more with
+       a threshold within 25 mV of the 0.95 V code.
+     - serious
+     - Threshold at the 1.00 V code (119) in the bench; the delay is taken
+       over all 32 window placements.
+     - stair bench with 32 counter copies (``stair.flag_clocks``).
+   * - 10
+     - False brown-out. Without an enable in the counter, brownout is high
+       while the monitor is off and for 60 to 100 clocks after every enable,
+       and the first window counts phantom toggles from a reset register.
+     - serious
+     - en passes a synchroniser; code_valid and brownout stay low for 8
+       windows after reset and after en rises; the first sample only loads.
+     - wake bench with the counter (``wake.flags_raised``). The logic
+       bench and the Icarus reset test are not built yet.
+   * - 11
+     - Disabled ring. With both starving devices off, an odd ring has no
+       stable state: nodes crawl through mid-rail and the start depends on
+       rounding.
+     - serious
+     - NAND stage, enable in one position, starving devices fully on while
+       disabled, so the ring is a static chain that stage 0 holds.
+     - wake bench starts from an operating point with en low and no ``.ic``;
+       the disabled current is taken from the transient.
+   * - 12
+     - Current into vcm. Holding sum at vcm while the rail still drives RA
+       pushes 2 to 9 uA into the reference, a 56 mV shift through 10 kOhm.
+     - minor
+     - RA and RB are switched off while disabled, and sum is then held at
+       vcm with no DC current. Benches feed vcm through 10 kOhm and 100 pF.
+     - wake bench prints ``wake.vcm_excursion_mv``.
+   * - 13
+     - Windup after a rail collapse. Below V0 the integrator drives vctrl to
+       vdda, and crossing the V-to-I's dead zone back takes 35 to 80 clocks.
+     - minor
+     - A clamp holds vctrl a little above the ring's turn-on.
+     - The rail collapse make target is not built yet.
+
+The headroom of the PMOS input pair at Vcm = 0.45 V and of the sum switches
+at ss, 1.08 V and -40 C was not shown as a fault for lack of threshold data;
+ss_cold is a CI corner, so every transistor run there covers it.

@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each entry is a failure met while building hushrail, with its cause and the
+fix that was kept.
+
+OTA bench found a false operating point
+  The first DC servo of the OTA bench was a linear controlled source. The
+  operating-point search settled with sum near 23 V, where gate tunnelling fed
+  the tail. The servo is now a tanh-limited current with a ``.nodeset`` at the
+  expected point.
+
+OTA local bias starved at ss_cold
+  An NMOS enable switch in the OTA's local bias passed 2.9 uA of the intended
+  5 uA at ss, 1.08 V, -40 C. The switch is now a PMOS at vdda.
+
+Half-unit PMOS mirror ran 30 % high at ff_cold
+  A 2u/2u PMOS copy of the 4u/2u pbias unit carried 30 % more than half the
+  unit current at ff, 1.32 V, -40 C, from channel-length modulation at a
+  different drain voltage. Half currents are now made by stacking two unit
+  devices. The OTA tail still spreads by about 1.27 times over the corners.
+
+OTA gain and ss_hot bandwidth short of the plan
+  A self-cascoded second stage gave 62 to 71 dB of gain but cut the phase
+  margin to 31 to 48 degrees, and a tail large enough for 125 MHz at ss_hot
+  left 57 degrees at ff_cold. The first cut keeps the simple stage: 52 to
+  58 dB and 116 MHz at ss_hot, with at least 61 degrees everywhere. The
+  phase margin is the specification's row; gain and GBW are budgets of the
+  plan, still open.
+
+Two probes in one deck lost their inputs
+  A deck with two d_cosim instances on Icarus reported "mismatched
+  XSPICE/co-simulator input counts: 1/0" for the second, because ngspice
+  hosts one Icarus simulation a run. Every deck now has exactly one
+  cosimulated module: the counter bank logs the ph0 edges itself, and the INL
+  probe takes both rings.
+
+Counter copies 0 and 1 shared one window placement
+  The staircase bench released the bank's reset before the enable reached
+  the counters, so copies 0 and 1 both waited for the enable synchroniser and
+  closed their windows on the same clock. The reset now rises after the
+  enable, and copy k's windows close on edge 36 + k + 32 m.
+
+Non-overlap delay line too long
+  The first nopg delay line, four inverters at L = 1 um, gave 1.85 ns of
+  non-overlap at tt and 1.2 ns at ff_cold, which wastes most of a 5 ns phase
+  at 100 MHz. It is now two inverters at L = 1.2 um: 0.62 ns at ff_cold and
+  1.5 ns at ss_hot.
+
+Empty switches injected 2.3 % of the packet
+  With 4 um empty switches on C1a and C1b the charge taken from sum per
+  period was 2.3 % above C1 x 0.45 V at tt. At 2 um it is 0.07 % above at tt,
+  and within -1.2 % to +0.9 % over the corners, flat with frequency to
+  0.03 %, so it moves the slope and not the INL.
+
+PMOS sum switches do not conduct at Vcm
+  A 10 um PMOS switch measured 30.6 kOhm at tt and 1.5 MOhm at ss_cold with
+  0.45 V at both ends, so the sum switches are NMOS alone (8 um, about
+  1.1 kOhm at ss_cold). phi1b and phi2b drive only the half-size dummies.
