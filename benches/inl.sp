@@ -3,7 +3,9 @@ hushrail static transfer: closed loop over six rail levels, the same ring open l
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
 
-.csparam half_vdd={vdd/2}
+* A packet is taken as released when phi2 falls through 90 % of vdda, before
+* the switch starts to open and kicks sum.
+.csparam release_level={0.9*vdd}
 
 * supplies and references
 vdda vdda_src 0 {vdd}
@@ -16,11 +18,11 @@ vcm_src vcm_src 0 0.45
 rcm vcm_src vcm 10k
 ccm vcm 0 100p
 
-* enable and rail levels, 1.5 us each after 1 us of wake-up at 0.90 V
+* enable and rail levels, 1 us each after 0.7 us of wake-up at 0.90 V
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
-vrail_src rail_src 0 pwl(0 0.90 2.5u 0.90 2.501u 1.00 4u 1.00 4.001u 1.10
-+ 5.5u 1.10 5.501u 1.20 7u 1.20 7.001u 1.30 8.5u 1.30 8.501u 1.40)
+vrail_src rail_src 0 pwl(0 0.90 1.7u 0.90 1.701u 1.00 2.7u 1.00 2.701u 1.10
++ 3.7u 1.10 3.701u 1.20 4.7u 1.20 4.701u 1.30 5.7u 1.30 5.701u 1.40)
 rrail rail_src vrail 100
 
 * closed loop
@@ -79,59 +81,59 @@ aprobe [ph0_d oph0_d] [ph0_probe oph0_probe] probe
 .control
 set num_threads=1
 save v(vcm) v(xdut.sum) v(xdut.xcore.phi2) v(vopen) v(xdut.vctrl)
-tran 0.2n 10u
-meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=1.5u
-meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=1.5u
-meas tran vctrl_0 avg v(vopen) from=1.5u to=2.5u
-meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=3.0u
-meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=3.0u
-meas tran vctrl_1 avg v(vopen) from=3.0u to=4.0u
-meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=4.5u
-meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=4.5u
-meas tran vctrl_2 avg v(vopen) from=4.5u to=5.5u
-meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=6.0u
-meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=6.0u
-meas tran vctrl_3 avg v(vopen) from=6.0u to=7.0u
-meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=7.5u
-meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=7.5u
-meas tran vctrl_4 avg v(vopen) from=7.5u to=8.5u
-meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=9.0u
-meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&half_vdd fall=1 td=9.0u
-meas tran vctrl_5 avg v(vopen) from=9.0u to=10.0u
+tran 1n 6.7u
+meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
+meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
+meas tran vctrl_0 avg v(vopen) from=1.1u to=1.7u
+meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
+meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
+meas tran vctrl_1 avg v(vopen) from=2.1u to=2.7u
+meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
+meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
+meas tran vctrl_2 avg v(vopen) from=3.1u to=3.7u
+meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
+meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
+meas tran vctrl_3 avg v(vopen) from=4.1u to=4.7u
+meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
+meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
+meas tran vctrl_4 avg v(vopen) from=5.1u to=5.7u
+meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
+meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
+meas tran vctrl_5 avg v(vopen) from=6.1u to=6.7u
 echo "levels = 6" > inl_values.txt
 echo "rail_0 = 0.90" >> inl_values.txt
-echo "from_0 = 1.5e-6" >> inl_values.txt
-echo "to_0 = 2.5e-6" >> inl_values.txt
+echo "from_0 = 1.1e-6" >> inl_values.txt
+echo "to_0 = 1.7e-6" >> inl_values.txt
 echo "sum_release_0 = $&sum_release_0" >> inl_values.txt
 echo "vcm_release_0 = $&vcm_release_0" >> inl_values.txt
 echo "vctrl_0 = $&vctrl_0" >> inl_values.txt
 echo "rail_1 = 1.00" >> inl_values.txt
-echo "from_1 = 3.0e-6" >> inl_values.txt
-echo "to_1 = 4.0e-6" >> inl_values.txt
+echo "from_1 = 2.1e-6" >> inl_values.txt
+echo "to_1 = 2.7e-6" >> inl_values.txt
 echo "sum_release_1 = $&sum_release_1" >> inl_values.txt
 echo "vcm_release_1 = $&vcm_release_1" >> inl_values.txt
 echo "vctrl_1 = $&vctrl_1" >> inl_values.txt
 echo "rail_2 = 1.10" >> inl_values.txt
-echo "from_2 = 4.5e-6" >> inl_values.txt
-echo "to_2 = 5.5e-6" >> inl_values.txt
+echo "from_2 = 3.1e-6" >> inl_values.txt
+echo "to_2 = 3.7e-6" >> inl_values.txt
 echo "sum_release_2 = $&sum_release_2" >> inl_values.txt
 echo "vcm_release_2 = $&vcm_release_2" >> inl_values.txt
 echo "vctrl_2 = $&vctrl_2" >> inl_values.txt
 echo "rail_3 = 1.20" >> inl_values.txt
-echo "from_3 = 6.0e-6" >> inl_values.txt
-echo "to_3 = 7.0e-6" >> inl_values.txt
+echo "from_3 = 4.1e-6" >> inl_values.txt
+echo "to_3 = 4.7e-6" >> inl_values.txt
 echo "sum_release_3 = $&sum_release_3" >> inl_values.txt
 echo "vcm_release_3 = $&vcm_release_3" >> inl_values.txt
 echo "vctrl_3 = $&vctrl_3" >> inl_values.txt
 echo "rail_4 = 1.30" >> inl_values.txt
-echo "from_4 = 7.5e-6" >> inl_values.txt
-echo "to_4 = 8.5e-6" >> inl_values.txt
+echo "from_4 = 5.1e-6" >> inl_values.txt
+echo "to_4 = 5.7e-6" >> inl_values.txt
 echo "sum_release_4 = $&sum_release_4" >> inl_values.txt
 echo "vcm_release_4 = $&vcm_release_4" >> inl_values.txt
 echo "vctrl_4 = $&vctrl_4" >> inl_values.txt
 echo "rail_5 = 1.40" >> inl_values.txt
-echo "from_5 = 9.0e-6" >> inl_values.txt
-echo "to_5 = 10.0e-6" >> inl_values.txt
+echo "from_5 = 6.1e-6" >> inl_values.txt
+echo "to_5 = 6.7e-6" >> inl_values.txt
 echo "sum_release_5 = $&sum_release_5" >> inl_values.txt
 echo "vcm_release_5 = $&vcm_release_5" >> inl_values.txt
 echo "vctrl_5 = $&vctrl_5" >> inl_values.txt

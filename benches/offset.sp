@@ -45,9 +45,9 @@ cw_phi2b phi2b vssa 10f
 cw_sum sum vssa 30f
 cw_vctrl vctrl vssa 20f
 * V-to-I gate on vctrl
-xvi_gate vssa vctrl vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xvi_gate vssa vctrl vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-.ic v(sum)=0.45 v(vctrl)=0.7
+.ic v(sum)=0.45 v(vctrl)={vdd-0.3}
 
 .control
 set num_threads=1
@@ -58,7 +58,7 @@ let span = windows*period
 let t1_end = t1 + span
 let t2_end = t2 + span
 let t_stop = t2_end + 10n
-tran 0.1n $&t_stop
+tran 0.5n $&t_stop
 meas tran vctrl_first avg v(vctrl) from=$&t1 to=$&t1_end
 meas tran vctrl_second avg v(vctrl) from=$&t2 to=$&t2_end
 echo "t_first = $&t1" > offset_values.txt

@@ -24,12 +24,12 @@ xc1 sum vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
 csum sum 0 60f
 
 * C2 closes the loop from the test node
-xc2 ret sum cap_cmim w=39.1e-6 l=39.1e-6 m=1
+xc2 ret sum cap_cmim w=33.6e-6 l=33.6e-6 m=1
 
 * output load: V-to-I input device, wire, and a replica of C2 into a copy of sum
-xvtoi vssa out vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xvtoi vssa out vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 cwire out 0 20f
-xc2r out sumr cap_cmim w=39.1e-6 l=39.1e-6 m=1
+xc2r out sumr cap_cmim w=33.6e-6 l=33.6e-6 m=1
 xrar rail sumr vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrbr sumr vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
 xc1r sumr vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
@@ -37,14 +37,14 @@ csumr sumr 0 {60f+cin}
 .param cin=50f
 
 * DC servo in place of the switched capacitor
-* It holds out near vdd-0.5 V, where vctrl sits in the closed loop. Its 1e9 s
+* It holds out near vdd-0.35 V, where vctrl sits in the closed loop. Its 1e9 s
 * low pass leaves it open at every frequency of the .ac sweep, and its current
 * is limited to keep the operating point search away from a gate far above vdda.
 rflt out flt 1G
 cflt flt 0 1
-vtarget target 0 {vdd-0.5}
+vtarget target 0 {vdd-0.35}
 bservo 0 sum i=20u*tanh((v(flt)-v(target))/0.05)
-.nodeset v(sum)=0.45 v(out)={vdd-0.5}
+.nodeset v(sum)=0.45 v(out)={vdd-0.35}
 eret ret0 0 flt 0 1
 vtest ret ret0 dc 0 ac 1
 

@@ -72,7 +72,7 @@ aanalog [valid flag] [valid_a flag_a] to_analog
 .control
 set num_threads=1
 save v(vrail) v(xdut.vctrl) v(xdut.sum) v(flag_a) v(valid_a) v(ph0)
-tran 0.1n $&t_stop
+tran 1n $&t_stop
 echo "step_edge $&step_edge" > stair_steps.txt
 echo "level_clocks $&level_clocks" >> stair_steps.txt
 echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt

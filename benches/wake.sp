@@ -13,8 +13,10 @@ vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 2
 cdda vdda 0 200p
 vssa vssa 0 0
-iref vdda ibias 10u
-rref vdda ibias 20meg
+* the reference current is sensed apart, so the disabled current is the IP's own
+vref_sense vdda ref_top 0
+iref ref_top ibias 10u
+rref ref_top ibias 20meg
 vcm_src vcm_src 0 0.45
 rcm vcm_src vcm 10k
 ccm vcm 0 100p
@@ -56,9 +58,10 @@ abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6
 
 .control
 set num_threads=1
-save v(vcm) i(vdda) i(vrail_src) v(xdut.vctrl)
-tran 0.2n $&t_stop
+save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl)
+tran 1n $&t_stop
 meas tran i_disabled avg i(vdda) from=0.5u to=0.95u
+meas tran i_reference_disabled avg i(vref_sense) from=0.5u to=0.95u
 meas tran i_enabled avg i(vdda) from=3u to=4u
 meas tran i_rail avg i(vrail_src) from=3u to=4u
 meas tran vcm_max max v(vcm)
@@ -67,6 +70,7 @@ meas tran vctrl_disabled avg v(xdut.vctrl) from=0.5u to=0.95u
 echo "vdd = $&vdd_value" > wake_values.txt
 echo "t_enable = $&t_enable" >> wake_values.txt
 echo "i_disabled = $&i_disabled" >> wake_values.txt
+echo "i_reference_disabled = $&i_reference_disabled" >> wake_values.txt
 echo "i_enabled = $&i_enabled" >> wake_values.txt
 echo "i_rail = $&i_rail" >> wake_values.txt
 echo "v_rail = 1.2" >> wake_values.txt

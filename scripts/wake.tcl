@@ -25,6 +25,12 @@ proc wake::settle_us {values edges} {
     return [list [expr {($settled - $enable_ns) / 1000.0}] $final]
 }
 
+# The IP's own supply current while disabled, without the bench's reference.
+proc wake::disabled_ua {values} {
+    set supply [expr {-[measure::value $values i_disabled]}]
+    return [expr {1e6 * ($supply - [measure::value $values i_reference_disabled])}]
+}
+
 proc wake::vcm_excursion_mv {values} {
     set nominal [measure::value $values vcm_nominal]
     set high [expr {[measure::value $values vcm_max] - $nominal}]
@@ -48,7 +54,7 @@ proc wake::main {folder} {
     puts [format "settle_us = %.3f" $settle]
     puts [format "final_mhz = %.3f" $final]
     puts [format "power_uw = %.1f" [wake::power_uw $values]]
-    puts [format "disabled_ua = %.4f" [expr {-1e6 * [measure::value $values i_disabled]}]]
+    puts [format "disabled_ua = %.4f" [wake::disabled_ua $values]]
     puts [format "vcm_excursion_mv = %.2f" [wake::vcm_excursion_mv $values]]
     puts [format "flags_raised = %d" [wake::flags_raised $records]]
 }

@@ -1,10 +1,12 @@
-* integrator: ota, C2, RA, RB, vctrl clamp and disable state
+* integrator: ota, C2, RA, RB and the disable state
 
 .subckt integrator vdda vssa vrail vcm sum vctrl ibias en
 
 * amplifier and integrating capacitor
 xota vdda vssa vcm sum vctrl ibias en ota
-xc2 sum vctrl cap_cmim w=39.1u l=39.1u  $ 2.3 pF sets the loop gain g = 1.43 at 27 C
+* The ring's V-to-I has a slope factor n of 1.7 to 1.9, so C2 is 1.7 pF
+* rather than the planned 2.3 pF to keep g near 1.14 at 105 C.
+xc2 sum vctrl cap_cmim w=33.6u l=33.6u  $ 1.7 pF
 
 * RA: 8 units of 10 kOhm
 * RA and RB are built from one unit, so V0 = Vcm*(1+RA/RB) tracks over corners
@@ -39,17 +41,7 @@ xsw_park sum en_b vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17
 xinv_p en_b en vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ minimum inverter for en_b
 xinv_n en_b en vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* vctrl clamp
-* A stack of two PMOS diodes carries 1 uA: clamp_top sits where the V-to-I
-* replica carries 1 uA, close to the ring's turn-on, and clamp_gate one
-* source-gate drop lower. xclamp then sinks whatever pulls vctrl above
-* clamp_top, so a rail below V0 cannot wind vctrl up to vdda.
-xcl_src clamp_sink_d ibias vdda vdda sg13_lv_pmos w=0.4u l=2u ng=1 m=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u  $ 1 uA from the 10 uA unit
-xcl_mirror clamp_sink_d clamp_sink_d vssa vssa sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode for the sink
-xcl_sink clamp_gate clamp_sink_d vssa vssa sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA out of the stack
-xcl_top clamp_top clamp_top vdda vdda sg13_lv_pmos w=CLAMP_W l=CLAMP_L ng=1 m=1 as=0 ad=0 ps=0 pd=0  $ V-to-I replica
-xcl_level clamp_gate clamp_gate clamp_top vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ level shift, same device as xclamp
-xclamp vssa clamp_gate vctrl vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ follower, matches xcl_level
-xpark vctrl en vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ weak pull-up parks vctrl while disabled
+* park
+xpark vctrl en vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ weak pull-up, the ring's V-to-I is off at vdda
 
 .ends integrator

@@ -3,7 +3,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wake.tcl]
 
-set values [dict create vdd 1.2 t_enable 1e-6 i_disabled -2e-9 i_enabled -100e-6 \
+set values [dict create vdd 1.2 t_enable 1e-6 i_disabled -10.05e-6 i_reference_disabled 10e-6 i_enabled -100e-6 \
                 i_rail -10e-6 v_rail 1.2 vcm_max 0.452 vcm_min 0.447 vcm_nominal 0.45]
 
 test power "supply and rail power add, delivered currents are negative" -body {
@@ -13,6 +13,10 @@ test power "supply and rail power add, delivered currents are negative" -body {
 test power-missing "a missing current fails" -body {
     wake::power_uw [dict remove $values i_rail]
 } -returnCodes error -match glob -result {*no value named i_rail*}
+
+test disabled "the bench's reference current is taken out of the disabled current" -body {
+    format %.4f [wake::disabled_ua $values]
+} -result 0.0500
 
 test vcm-low "the larger excursion below nominal is taken" -body {
     format %.3f [wake::vcm_excursion_mv $values]
