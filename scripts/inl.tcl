@@ -4,15 +4,21 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval inl {}
 
+proc inl::frequency_mhz {values periods first last} {
+    set span [expr {[measure::value $values $last] - [measure::value $values $first]}]
+    if {$span <= 0} { error "inl: $last does not follow $first" }
+    return [expr {1e-6 * $periods / $span}]
+}
+
 # One {rail vctrl f_closed f_open sum_error_mv} row a level.
-proc inl::levels {values edges open_edges} {
+proc inl::levels {values} {
     set rows {}
+    set periods [measure::value $values periods]
+    if {$periods < 1} { error "inl: no whole period measured" }
     set count [measure::value $values levels]
     for {set index 0} {$index < $count} {incr index} {
-        set from [expr {1e9 * [measure::value $values from_$index]}]
-        set to [expr {1e9 * [measure::value $values to_$index]}]
-        set closed [measure::mean_frequency $edges $from $to]
-        set open [measure::mean_frequency $open_edges $from $to]
+        set closed [inl::frequency_mhz $values $periods closed_first_$index closed_last_$index]
+        set open [inl::frequency_mhz $values $periods open_first_$index open_last_$index]
         set sum_error [expr {1000.0 * ([measure::value $values sum_release_$index]
                                        - [measure::value $values vcm_release_$index])}]
         lappend rows [list [measure::value $values rail_$index] \
@@ -37,11 +43,9 @@ proc inl::figures {rows} {
 
 proc inl::main {folder} {
     set values [measure::read_values [file join $folder inl_values.txt]]
-    set edges [measure::read_edges [file join $folder edges.txt]]
-    set open_edges [measure::read_edges [file join $folder edges_open.txt]]
-    set rows [inl::levels $values $edges $open_edges]
-    set figures [inl::figures $rows]
+    set rows [inl::levels $values]
     if {abs([lindex $rows end 0] - 1.40) > 1e-6} { error "inl: the last level is not 1.40 V" }
+    set figures [inl::figures $rows]
     puts [format "closed_pct = %.4f" [dict get $figures closed_pct]]
     puts [format "open_pct = %.4f" [dict get $figures open_pct]]
     puts [format "f_1v40_mhz = %.3f" [dict get $figures f_1v40_mhz]]

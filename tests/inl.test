@@ -3,22 +3,35 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts inl.tcl]
 
-proc ring {period from to} {
-    set edges {}
-    for {set time $from} {$time <= $to} {set time [expr {$time + $period}]} { lappend edges $time }
-    return $edges
+proc level {values index rail vctrl closed_period open_period sum} {
+    # edge times in s: three periods from 1 us, sum against vcm = 0.45 V
+    dict set values rail_$index $rail
+    dict set values vctrl_$index $vctrl
+    dict set values closed_first_$index 1e-6
+    dict set values closed_last_$index [expr {1e-6 + 3 * $closed_period}]
+    dict set values open_first_$index 2e-6
+    dict set values open_last_$index [expr {2e-6 + 3 * $open_period}]
+    dict set values sum_release_$index $sum
+    dict set values vcm_release_$index 0.45
+    return $values
 }
 
+set values [dict create levels 3 periods 3]
+set values [level $values 0 0.9 0.80 100e-9 125e-9 0.452]
+set values [level $values 1 1.15 0.75 50e-9 62.5e-9 0.449]
+set values [level $values 2 1.4 0.70 25e-9 25e-9 0.455]
+
 test levels-known "frequencies, vctrl and sum error per level" -body {
-    set values [dict create levels 3 \
-        rail_0 0.9 from_0 1e-6 to_0 2e-6 sum_release_0 0.452 vcm_release_0 0.450 vctrl_0 0.80 \
-        rail_1 1.15 from_1 3e-6 to_1 4e-6 sum_release_1 0.449 vcm_release_1 0.450 vctrl_1 0.75 \
-        rail_2 1.4 from_2 5e-6 to_2 6e-6 sum_release_2 0.455 vcm_release_2 0.450 vctrl_2 0.70]
-    # 10 MHz, 20 MHz and 40 MHz closed; 8, 16 and 40 MHz open
-    set edges [concat [ring 100 1000 2000] [ring 50 3000 4000] [ring 25 5000 6000]]
-    set open [concat [ring 125 1000 2000] [ring 62.5 3000 4000] [ring 25 5000 6000]]
-    lmap row [inl::levels $values $edges $open] { lmap value $row { format %.3f $value } }
+    lmap row [inl::levels $values] { lmap value $row { format %.3f $value } }
 } -result {{0.900 0.800 10.000 8.000 2.000} {1.150 0.750 20.000 16.000 -1.000} {1.400 0.700 40.000 40.000 5.000}}
+
+test levels-backwards "edge times out of order fail" -body {
+    inl::levels [dict replace $values closed_last_1 0.5e-6]
+} -returnCodes error -match glob -result {*does not follow*}
+
+test levels-missing "a missing level value fails" -body {
+    inl::levels [dict remove $values open_last_2]
+} -returnCodes error -match glob -result {*no value named open_last_2*}
 
 test figures-known "closed INL against the rail, open INL against vctrl" -body {
     set figures [inl::figures {{0.9 0.80 10 8 0} {1.15 0.75 26 16 0} {1.4 0.70 40 40 0}}]

@@ -23,7 +23,7 @@ test vcm-low "the larger excursion below nominal is taken" -body {
 } -result 3.000
 
 test vcm-high "the larger excursion above nominal is taken" -body {
-    format %.3f [wake::vcm_excursion_mv [dict set values vcm_max 0.454]]
+    format %.3f [wake::vcm_excursion_mv [dict replace $values vcm_max 0.454]]
 } -result 4.000
 
 test settle-from-enable "settling counts from the enable" -body {
