@@ -11,7 +11,7 @@ LOGGER      := build/cosim/edge_logger.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim test check stair clean
+.PHONY: all netlist cosim test check stair plots clean
 
 all: netlist cosim
 
@@ -47,3 +47,8 @@ $(LOGGER): benches/cosim/edge_logger.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
+
+# datasheet plots from the typical-corner runs of the last whole sign-off run
+RUNS ?= build/signoff/hushrail/spec
+plots:
+	tclsh scripts/plots.tcl $(RUNS)/stair/tt $(RUNS)/inl/tt doc/plots

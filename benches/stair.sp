@@ -66,15 +66,17 @@ adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
 .model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
-aanalog [valid flag] [valid_a flag_a] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
 
 .control
 set num_threads=1
-save v(vrail) v(xdut.vctrl) v(xdut.sum) v(flag_a) v(valid_a) v(ph0)
+save v(vrail) v(xdut.vctrl) v(xdut.sum)
 tran 1n $&t_stop
 echo "step_edge $&step_edge" > stair_steps.txt
 echo "level_clocks $&level_clocks" >> stair_steps.txt
 echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt
+
+* waveform for the datasheet, on the 1 ns grid
+linearize v(vrail) v(xdut.vctrl) v(xdut.sum)
+wrdata stair_wave.txt v(vrail) v(xdut.vctrl) v(xdut.sum)
 .endc
 .end

@@ -58,7 +58,7 @@ abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6
 
 .control
 set num_threads=1
-save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl)
+save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl) v(xdut.xcore.ring0) v(xdut.xcore.ring1) v(xdut.xcore.ring2) v(xdut.xcore.ring3) v(xdut.xcore.ring4) v(xdut.xcore.ring5) v(xdut.xcore.ring6) v(xdut.xcore.ring7) v(xdut.xcore.ring8) v(xdut.xcore.ring9) v(xdut.xcore.ring10) v(xdut.xcore.ring11) v(xdut.xcore.ring12) v(xdut.xcore.ring13) v(xdut.xcore.ring14)
 tran 1n $&t_stop
 meas tran i_disabled avg i(vdda) from=0.5u to=0.95u
 meas tran i_reference_disabled avg i(vref_sense) from=0.5u to=0.95u
@@ -67,6 +67,21 @@ meas tran i_rail avg i(vrail_src) from=3u to=4u
 meas tran vcm_max max v(vcm)
 meas tran vcm_min min v(vcm)
 meas tran vctrl_disabled avg v(xdut.vctrl) from=0.5u to=0.95u
+meas tran ring_0 avg v(xdut.xcore.ring0) from=0.5u to=0.95u
+meas tran ring_1 avg v(xdut.xcore.ring1) from=0.5u to=0.95u
+meas tran ring_2 avg v(xdut.xcore.ring2) from=0.5u to=0.95u
+meas tran ring_3 avg v(xdut.xcore.ring3) from=0.5u to=0.95u
+meas tran ring_4 avg v(xdut.xcore.ring4) from=0.5u to=0.95u
+meas tran ring_5 avg v(xdut.xcore.ring5) from=0.5u to=0.95u
+meas tran ring_6 avg v(xdut.xcore.ring6) from=0.5u to=0.95u
+meas tran ring_7 avg v(xdut.xcore.ring7) from=0.5u to=0.95u
+meas tran ring_8 avg v(xdut.xcore.ring8) from=0.5u to=0.95u
+meas tran ring_9 avg v(xdut.xcore.ring9) from=0.5u to=0.95u
+meas tran ring_10 avg v(xdut.xcore.ring10) from=0.5u to=0.95u
+meas tran ring_11 avg v(xdut.xcore.ring11) from=0.5u to=0.95u
+meas tran ring_12 avg v(xdut.xcore.ring12) from=0.5u to=0.95u
+meas tran ring_13 avg v(xdut.xcore.ring13) from=0.5u to=0.95u
+meas tran ring_14 avg v(xdut.xcore.ring14) from=0.5u to=0.95u
 echo "vdd = $&vdd_value" > wake_values.txt
 echo "t_enable = $&t_enable" >> wake_values.txt
 echo "i_disabled = $&i_disabled" >> wake_values.txt
@@ -77,5 +92,21 @@ echo "v_rail = 1.2" >> wake_values.txt
 echo "vcm_max = $&vcm_max" >> wake_values.txt
 echo "vcm_min = $&vcm_min" >> wake_values.txt
 echo "vcm_nominal = 0.45" >> wake_values.txt
+echo "ring_nodes = 15" >> wake_values.txt
+echo "ring_0 = $&ring_0" >> wake_values.txt
+echo "ring_1 = $&ring_1" >> wake_values.txt
+echo "ring_2 = $&ring_2" >> wake_values.txt
+echo "ring_3 = $&ring_3" >> wake_values.txt
+echo "ring_4 = $&ring_4" >> wake_values.txt
+echo "ring_5 = $&ring_5" >> wake_values.txt
+echo "ring_6 = $&ring_6" >> wake_values.txt
+echo "ring_7 = $&ring_7" >> wake_values.txt
+echo "ring_8 = $&ring_8" >> wake_values.txt
+echo "ring_9 = $&ring_9" >> wake_values.txt
+echo "ring_10 = $&ring_10" >> wake_values.txt
+echo "ring_11 = $&ring_11" >> wake_values.txt
+echo "ring_12 = $&ring_12" >> wake_values.txt
+echo "ring_13 = $&ring_13" >> wake_values.txt
+echo "ring_14 = $&ring_14" >> wake_values.txt
 .endc
 .end

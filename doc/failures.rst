@@ -57,3 +57,9 @@ PMOS sum switches do not conduct at Vcm
   A 10 um PMOS switch measured 30.6 kOhm at tt and 1.5 MOhm at ss_cold with
   0.45 V at both ends, so the sum switches are NMOS alone (8 um, about
   1.1 kOhm at ss_cold). phi1b and phi2b drive only the half-size dummies.
+
+Trapezoidal integration stopped the INL bench
+  To cut CPU time the benches ran with method=trap at reltol = 1e-3. The INL
+  bench stopped at tt with "Timestep too small ... trouble with node vdda"
+  at the first rail step, 1.69 us into the run. Every bench now runs gear
+  integration at reltol = 1e-3, which costs about 1.7 times the CPU of trap.

@@ -38,6 +38,17 @@ proc wake::vcm_excursion_mv {values} {
     return [expr {1000.0 * max($high, $low)}]
 }
 
+# Largest distance of a disabled ring node from its nearer rail, in mV.
+proc wake::ring_rest_mv {values} {
+    set vdd [measure::value $values vdd]
+    set worst 0.0
+    for {set index 0} {$index < [measure::value $values ring_nodes]} {incr index} {
+        set level [measure::value $values ring_$index]
+        set worst [expr {max($worst, min(abs($level), abs($vdd - $level)))}]
+    }
+    return [expr {1000.0 * $worst}]
+}
+
 proc wake::flags_raised {records} {
     set count 0
     foreach record $records {
@@ -56,6 +67,7 @@ proc wake::main {folder} {
     puts [format "power_uw = %.1f" [wake::power_uw $values]]
     puts [format "disabled_ua = %.4f" [wake::disabled_ua $values]]
     puts [format "vcm_excursion_mv = %.2f" [wake::vcm_excursion_mv $values]]
+    puts [format "ring_rest_mv = %.3f" [wake::ring_rest_mv $values]]
     puts [format "flags_raised = %d" [wake::flags_raised $records]]
 }
 

@@ -41,6 +41,20 @@ test settle-before-enable "a record that settles before enable fails" -body {
     wake::settle_us $values $edges
 } -returnCodes error -match glob -result {*before it was enabled*}
 
+test ring-rest-high "a node sagging from vdda is found" -body {
+    set ring [dict replace $values ring_nodes 3 ring_0 1.2 ring_1 0.0 ring_2 1.17]
+    format %.3f [wake::ring_rest_mv $ring]
+} -result 30.000
+
+test ring-rest-low "a node lifted from vssa is found, whatever its place" -body {
+    set ring [dict replace $values ring_nodes 3 ring_0 0.04 ring_1 1.2 ring_2 0.0]
+    format %.3f [wake::ring_rest_mv $ring]
+} -result 40.000
+
+test ring-rest-missing "a missing ring node fails" -body {
+    wake::ring_rest_mv [dict replace $values ring_nodes 2 ring_0 1.2]
+} -returnCodes error -match glob -result {*no value named ring_1*}
+
 test flags "raised flags are counted" -body {
     wake::flags_raised {{0 100 120 1 0} {1 101 90 1 1} {0 132 90 1 1}}
 } -result 2
