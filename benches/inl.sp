@@ -1,4 +1,4 @@
-hushrail static transfer: closed loop over six rail levels, then the same ring open loop
+hushrail static transfer: closed loop over six rail levels, beside the same ring open loop
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
@@ -9,23 +9,24 @@ hushrail static transfer: closed loop over six rail levels, then the same ring o
 * the switch starts to open and kicks sum.
 .csparam half_vdd={vdd/2}
 .csparam release_level={0.9*vdd}
-.csparam vdd_value={vdd}
 .csparam periods=3
 .csparam periods_plus_one=4
 
 * supplies and references
-vdda vdda_src 0 {vdd}
+* The supply and the reference ramp up from zero, because the operating point
+* of two disabled cores at full supply did not converge at ss_cold.
+vdda vdda_src 0 pwl(0 0 50n {vdd})
 rdda vdda_src vdda 2
 cdda vdda 0 200p
 vssa vssa 0 0
-iref vdda ibias 10u
+iref vdda ibias pwl(0 0 50n 10u)
 rref vdda ibias 20meg
 vcm_src vcm_src 0 0.45
 rcm vcm_src vcm 10k
 ccm vcm 0 100p
 
-* closed loop: 0.7 us of wake-up at 0.90 V, then 1 us a level
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+* closed loop: 0.6 us of wake-up at 0.90 V, then 1 us a level
+ven en_src 0 pwl(0 0 120n 0 120.1n {vdd})
 ren en_src en 100
 vrail_src rail_src 0 pwl(0 0.90 1.7u 0.90 1.701u 1.00 2.7u 1.00 2.701u 1.10 3.7u 1.10 3.701u 1.20 4.7u 1.20 4.701u 1.30 5.7u 1.30 5.701u 1.40)
 rrail rail_src vrail 100
@@ -46,14 +47,22 @@ cload12 ph12 0 28f
 cload13 ph13 0 28f
 cload14 ph14 0 28f
 
-* open loop: the same core, held off during the closed-loop run
-ven_open en_open_src 0 pwl(0 0 1 0)
-ren_open en_open_src en_open 100
-iopen_ref vdda open_ibias 10u
+* open loop: the same core at the closed loop's mean vctrl
+* The sensing source and the 100 ns filter belong to the testbench: they read
+* vctrl without loading it and drop most of the dump ripple. The open-loop
+* INL is taken against the mean of vopen itself, so the filter's lag does not
+* enter it.
+esense vctrl_copy 0 xdut.vctrl 0 1
+rfilter vctrl_copy vopen 10k
+cfilter vopen 0 10p
+iopen_ref vdda open_ibias pwl(0 0 50n 10u)
 ropen_ref vdda open_ibias 20meg
+* The open ring starts once the closed loop has settled: at ff_cold a ring
+* following vctrl down from its parked level stopped the transient with
+* "Timestep too small".
+ven_open en_open_src 0 pwl(0 0 1u 0 1.0001u {vdd})
+ren_open en_open_src en_open 100
 xopen_bias vdda vssa open_ibias en_open open_nbias open_pbias bias
-vopen_src vopen_drive 0 pwl(0 0.9 1 0.9)
-ropen vopen_drive vopen 10k
 vopen_sum open_sum_src 0 0.45
 ropen_sum open_sum_src open_sum 1k
 copen_sum open_sum 0 1.7p
@@ -76,57 +85,50 @@ coload14 oph14 0 28f
 
 .control
 set num_threads=1
-save v(ph0) v(oph0) v(vcm) v(xdut.sum) v(xdut.xcore.phi2) v(xdut.vctrl)
-* closed loop
+save v(ph0) v(oph0) v(vopen) v(vcm) v(xdut.sum) v(xdut.xcore.phi2)
 tran 1n 6.7u
 meas tran closed_first_0 when v(ph0)=$&half_vdd rise=1 td=1.1u
 meas tran closed_last_0 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=1.1u
-meas tran vctrl_0 avg v(xdut.vctrl) from=$&closed_first_0 to=$&closed_last_0
+meas tran open_first_0 when v(oph0)=$&half_vdd rise=1 td=1.1u
+meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=1.1u
+meas tran vctrl_0 avg v(vopen) from=$&open_first_0 to=$&open_last_0
 meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
 meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
 meas tran closed_first_1 when v(ph0)=$&half_vdd rise=1 td=2.1u
 meas tran closed_last_1 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
-meas tran vctrl_1 avg v(xdut.vctrl) from=$&closed_first_1 to=$&closed_last_1
+meas tran open_first_1 when v(oph0)=$&half_vdd rise=1 td=2.1u
+meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
+meas tran vctrl_1 avg v(vopen) from=$&open_first_1 to=$&open_last_1
 meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
 meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
 meas tran closed_first_2 when v(ph0)=$&half_vdd rise=1 td=3.1u
 meas tran closed_last_2 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=3.1u
-meas tran vctrl_2 avg v(xdut.vctrl) from=$&closed_first_2 to=$&closed_last_2
+meas tran open_first_2 when v(oph0)=$&half_vdd rise=1 td=3.1u
+meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=3.1u
+meas tran vctrl_2 avg v(vopen) from=$&open_first_2 to=$&open_last_2
 meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
 meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
 meas tran closed_first_3 when v(ph0)=$&half_vdd rise=1 td=4.1u
 meas tran closed_last_3 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=4.1u
-meas tran vctrl_3 avg v(xdut.vctrl) from=$&closed_first_3 to=$&closed_last_3
+meas tran open_first_3 when v(oph0)=$&half_vdd rise=1 td=4.1u
+meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=4.1u
+meas tran vctrl_3 avg v(vopen) from=$&open_first_3 to=$&open_last_3
 meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
 meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
 meas tran closed_first_4 when v(ph0)=$&half_vdd rise=1 td=5.1u
 meas tran closed_last_4 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=5.1u
-meas tran vctrl_4 avg v(xdut.vctrl) from=$&closed_first_4 to=$&closed_last_4
+meas tran open_first_4 when v(oph0)=$&half_vdd rise=1 td=5.1u
+meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=5.1u
+meas tran vctrl_4 avg v(vopen) from=$&open_first_4 to=$&open_last_4
 meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
 meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
 meas tran closed_first_5 when v(ph0)=$&half_vdd rise=1 td=6.1u
 meas tran closed_last_5 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=6.1u
-meas tran vctrl_5 avg v(xdut.vctrl) from=$&closed_first_5 to=$&closed_last_5
+meas tran open_first_5 when v(oph0)=$&half_vdd rise=1 td=6.1u
+meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=6.1u
+meas tran vctrl_5 avg v(vopen) from=$&open_first_5 to=$&open_last_5
 meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
 meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
-
-* open loop at the closed loop's mean vctrl, 0.9 us a level
-alter @ven[pwl] = [ 0 0 1 0 ]
-alter @ven_open[pwl] = [ 0 0 20n 0 20.1n $&vdd_value ]
-alter @vopen_src[pwl] = [ 0.000u $&vctrl_0 0.899u $&vctrl_0 0.900u $&vctrl_1 1.799u $&vctrl_1 1.800u $&vctrl_2 2.699u $&vctrl_2 2.700u $&vctrl_3 3.599u $&vctrl_3 3.600u $&vctrl_4 4.499u $&vctrl_4 4.500u $&vctrl_5 5.399u $&vctrl_5 ]
-tran 1n 5.4u
-meas tran open_first_0 when v(oph0)=$&half_vdd rise=1 td=0.3u
-meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=0.3u
-meas tran open_first_1 when v(oph0)=$&half_vdd rise=1 td=1.2u
-meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=1.2u
-meas tran open_first_2 when v(oph0)=$&half_vdd rise=1 td=2.1u
-meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
-meas tran open_first_3 when v(oph0)=$&half_vdd rise=1 td=3.0u
-meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=3.0u
-meas tran open_first_4 when v(oph0)=$&half_vdd rise=1 td=3.9u
-meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=3.9u
-meas tran open_first_5 when v(oph0)=$&half_vdd rise=1 td=4.8u
-meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=4.8u
 
 echo "levels = 6" > inl_values.txt
 echo "periods = $&periods" >> inl_values.txt

@@ -63,3 +63,35 @@ Trapezoidal integration stopped the INL bench
   bench stopped at tt with "Timestep too small ... trouble with node vdda"
   at the first rail step, 1.69 us into the run. Every bench now runs gear
   integration at reltol = 1e-3, which costs about 1.7 times the CPU of trap.
+
+A second transient in the INL bench stopped
+  The open-loop part first ran as a second ``tran`` after the closed loop,
+  with the ring's vctrl altered to the measured levels. It stopped with
+  "Timestep too small ... trouble with node vdda" 1 us into the second run,
+  although the same open-loop run alone passed; the closed loop's
+  measurements had also gone with the first run's plot. The open ring now
+  runs beside the closed loop in one transient, at a filtered copy of its
+  vctrl.
+
+Operating point failed at ss_cold
+  At ss, 1.08 V and -40 C the staircase and INL benches found no operating
+  point: gmin stepping, source stepping and the transient start all failed
+  with "trouble with node vdda". The same deck converged at once with gmin
+  lowered from the default 1e-12 S to 1e-15 S, which is now set for every
+  bench. The leakage currents at -40 C are far below what the default gmin
+  adds at the disabled circuit's high-impedance nodes.
+
+The open-loop ring stopped the INL transient at ff_cold
+  With the open-loop ring following the closed loop's vctrl from the start,
+  the INL bench stopped at ff_cold with "Timestep too small ... trouble with
+  node vdda" about 1 us in, with either a controlled source or a 1 MOhm
+  probe as the link, and ran through at reltol = 1e-4 at 2.3 times the CPU.
+  With vctrl held at a fixed 1.0 V the same deck ran through. The open ring
+  is now enabled only at 1 us, once the closed loop has settled.
+
+The INL bench found no operating point at ss_cold
+  Two disabled cores at full supply gave no operating point at ss, 1.08 V,
+  -40 C even with gmin at 1e-15 S, and at ff_cold the closed loop alone gave
+  none either. The INL bench now ramps vdda and the reference current up
+  from zero over 50 ns, where the operating point is trivial, and enables the
+  monitor at 120 ns.
