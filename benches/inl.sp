@@ -3,14 +3,22 @@ hushrail static transfer: closed loop over six rail levels, beside the same ring
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
 
-* Frequency is taken over 3 whole periods of ph0 in each level, which holds
-* the loop's steady cycle: every period carries one dump of each half of C1.
+* The closed loop's frequency is taken over 3 whole periods of ph0 in each
+* level, which holds the loop's steady cycle: every period carries one dump of
+* each half of C1. The open ring runs up to 1.7 times slower at the same mean
+* vctrl, so it is timed over one period to stay inside the level.
 * A packet is taken as released when phi2 falls through 90 % of vdda, before
 * the switch starts to open and kicks sum.
+* Two rings at ff_cold stopped with "Timestep too small" at reltol = 1e-3
+* at a different time in each attempt, so this deck runs at 1e-4.
+.option reltol=1e-4
+
 .csparam half_vdd={vdd/2}
 .csparam release_level={0.9*vdd}
 .csparam periods=3
 .csparam periods_plus_one=4
+.csparam open_periods=1
+.csparam open_periods_plus_one=2
 
 * supplies and references
 * The supply and the reference ramp up from zero, because the operating point
@@ -90,48 +98,49 @@ tran 1n 6.7u
 meas tran closed_first_0 when v(ph0)=$&half_vdd rise=1 td=1.1u
 meas tran closed_last_0 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=1.1u
 meas tran open_first_0 when v(oph0)=$&half_vdd rise=1 td=1.1u
-meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=1.1u
+meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=1.1u
 meas tran vctrl_0 avg v(vopen) from=$&open_first_0 to=$&open_last_0
 meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
 meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
 meas tran closed_first_1 when v(ph0)=$&half_vdd rise=1 td=2.1u
 meas tran closed_last_1 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
 meas tran open_first_1 when v(oph0)=$&half_vdd rise=1 td=2.1u
-meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
+meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=2.1u
 meas tran vctrl_1 avg v(vopen) from=$&open_first_1 to=$&open_last_1
 meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
 meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
 meas tran closed_first_2 when v(ph0)=$&half_vdd rise=1 td=3.1u
 meas tran closed_last_2 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=3.1u
 meas tran open_first_2 when v(oph0)=$&half_vdd rise=1 td=3.1u
-meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=3.1u
+meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=3.1u
 meas tran vctrl_2 avg v(vopen) from=$&open_first_2 to=$&open_last_2
 meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
 meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
 meas tran closed_first_3 when v(ph0)=$&half_vdd rise=1 td=4.1u
 meas tran closed_last_3 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=4.1u
 meas tran open_first_3 when v(oph0)=$&half_vdd rise=1 td=4.1u
-meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=4.1u
+meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=4.1u
 meas tran vctrl_3 avg v(vopen) from=$&open_first_3 to=$&open_last_3
 meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
 meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
 meas tran closed_first_4 when v(ph0)=$&half_vdd rise=1 td=5.1u
 meas tran closed_last_4 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=5.1u
 meas tran open_first_4 when v(oph0)=$&half_vdd rise=1 td=5.1u
-meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=5.1u
+meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=5.1u
 meas tran vctrl_4 avg v(vopen) from=$&open_first_4 to=$&open_last_4
 meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
 meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
 meas tran closed_first_5 when v(ph0)=$&half_vdd rise=1 td=6.1u
 meas tran closed_last_5 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=6.1u
 meas tran open_first_5 when v(oph0)=$&half_vdd rise=1 td=6.1u
-meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&periods_plus_one td=6.1u
+meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=6.1u
 meas tran vctrl_5 avg v(vopen) from=$&open_first_5 to=$&open_last_5
 meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
 meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
 
 echo "levels = 6" > inl_values.txt
 echo "periods = $&periods" >> inl_values.txt
+echo "open_periods = $&open_periods" >> inl_values.txt
 echo "rail_0 = 0.90" >> inl_values.txt
 echo "closed_first_0 = $&closed_first_0" >> inl_values.txt
 echo "closed_last_0 = $&closed_last_0" >> inl_values.txt

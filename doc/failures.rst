@@ -95,3 +95,9 @@ The INL bench found no operating point at ss_cold
   none either. The INL bench now ramps vdda and the reference current up
   from zero over 50 ns, where the operating point is trivial, and enables the
   monitor at 120 ns.
+
+The INL transient at ff_cold stopped again
+  With the open ring started at 1 us, the ff_cold INL run stopped with
+  "Timestep too small ... trouble with node vdda" at 4.95 us instead, in the
+  1.20 V level. The INL bench now runs at reltol = 1e-4, which ran a 1.2 us
+  test of the failing ff_cold deck through, at about 2.3 times the CPU.

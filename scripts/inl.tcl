@@ -14,11 +14,12 @@ proc inl::frequency_mhz {values periods first last} {
 proc inl::levels {values} {
     set rows {}
     set periods [measure::value $values periods]
-    if {$periods < 1} { error "inl: no whole period measured" }
+    set open_periods [measure::value $values open_periods]
+    if {$periods < 1 || $open_periods < 1} { error "inl: no whole period measured" }
     set count [measure::value $values levels]
     for {set index 0} {$index < $count} {incr index} {
         set closed [inl::frequency_mhz $values $periods closed_first_$index closed_last_$index]
-        set open [inl::frequency_mhz $values $periods open_first_$index open_last_$index]
+        set open [inl::frequency_mhz $values $open_periods open_first_$index open_last_$index]
         set sum_error [expr {1000.0 * ([measure::value $values sum_release_$index]
                                        - [measure::value $values vcm_release_$index])}]
         lappend rows [list [measure::value $values rail_$index] \

@@ -4,19 +4,20 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts inl.tcl]
 
 proc level {values index rail vctrl closed_period open_period sum} {
-    # edge times in s: three periods from 1 us, sum against vcm = 0.45 V
+    # edge times in s: three closed-loop periods from 1 us, one open-loop
+    # period from 2 us, sum against vcm = 0.45 V
     dict set values rail_$index $rail
     dict set values vctrl_$index $vctrl
     dict set values closed_first_$index 1e-6
     dict set values closed_last_$index [expr {1e-6 + 3 * $closed_period}]
     dict set values open_first_$index 2e-6
-    dict set values open_last_$index [expr {2e-6 + 3 * $open_period}]
+    dict set values open_last_$index [expr {2e-6 + $open_period}]
     dict set values sum_release_$index $sum
     dict set values vcm_release_$index 0.45
     return $values
 }
 
-set values [dict create levels 3 periods 3]
+set values [dict create levels 3 periods 3 open_periods 1]
 set values [level $values 0 0.9 0.80 100e-9 125e-9 0.452]
 set values [level $values 1 1.15 0.75 50e-9 62.5e-9 0.449]
 set values [level $values 2 1.4 0.70 25e-9 25e-9 0.455]

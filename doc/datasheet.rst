@@ -1,0 +1,114 @@
+hushrail datasheet
+==================
+
+hushrail turns the core rail of a microcontroller into a frequency and counts
+it. The rail drives a current through RA into the summing node of an
+integrator, and a switched capacitor clocked by the ring oscillator takes the
+charge C1 x V(sum) out of that node twice a ring period. The integrator sets
+the ring to the frequency at which the two balance, so the ring frequency is a
+straight line in the rail, whatever the ring's own curve. A phase counter
+samples the 15 ring phases on every 100 MHz clock, adds the phases that
+toggled, and closes a 32-clock window into a 9-bit code.
+
+Every figure here comes from the schematic (xschem leaves and the SPICE
+levels above them), simulated in ngspice by ``signoff run
+signoff/hushrail.toml``. No layout is drawn yet.
+
+Transfer
+--------
+
+The datasheet line is the nominal transfer, against which the function and
+offset rows are measured::
+
+    f_vco = (Vrail - V0) / (RA C1 Vcm)     V0 = Vcm (1 + RA/RB) = 0.777 V
+    code  = 32 x 30 x f_vco / f_clk        = 541.9 x (Vrail - 0.78 V)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail (V)
+     - 0.90
+     - 0.95
+     - 1.00
+     - 1.10
+     - 1.25
+     - 1.40
+   * - Nominal code
+     - 65
+     - 92
+     - 119
+     - 173
+     - 255
+     - 336
+
+One count is 1.85 mV of rail. The code is valid for one clock after each
+window closes (``code_valid``), from the ninth window after reset release or
+after en rises. ``brownout`` is set at a window close while the code is below
+``threshold`` and held until the next close.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - vrail
+     - input
+     - monitored rail, 0.9 to 1.4 V; draws 5.6 to 11.9 uA while enabled
+   * - vcm
+     - input
+     - integrator common mode and reference, 0.45 V; no DC current
+   * - ibias
+     - input
+     - bias current, 10 uA into the pin
+   * - en
+     - input
+     - enable, active high, vdda logic level
+   * - ph0 .. ph14
+     - output
+     - ring phases, each for one flip-flop input and 25 fF of wire
+   * - clk, rst_n
+     - input
+     - phase counter clock (100 MHz) and asynchronous reset, active low
+   * - threshold[8:0]
+     - input
+     - brown-out threshold code
+   * - code[8:0], code_valid, brownout
+     - output
+     - decimated code, its strobe and the brown-out flag
+
+Staircase measurement
+---------------------
+
+The staircase holds the rail at 1.10 V while 32 counter copies leave reset
+one clock apart, then steps it to 0.95, 1.10, 1.25 and 1.40 V for 48 clocks
+each. The steps fall 1 ns after a window boundary of copy 0. With 48-clock
+levels and 32-clock windows only copies 0 and 16 have a whole window inside
+every level, so the rise is read from those two copies, each level from the
+window whose ring samples lie wholly in it. The flag delay is counted from
+the 0.95 V step to the window close that raises ``brownout``, with the
+threshold at the 1.00 V code (119), worst over all 32 copies.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Plots
+-----
+
+``stair_tt.png`` shows the codes of copies 0 and 16 (top) and the rail and
+vctrl (bottom) through the staircase at tt. ``transfer_tt.png`` shows the
+closed-loop ring frequency against the rail and the same ring's open-loop
+frequency against the mean vctrl of each level, at tt. Both are made by
+``make plots`` (``scripts/plots.tcl``) from the typical-corner runs of the
+whole sign-off run named above.
+
+.. image:: plots/stair_tt.png
+.. image:: plots/transfer_tt.png
