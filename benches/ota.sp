@@ -56,57 +56,13 @@ print v(out) v(sum) v(vcm)
 ac dec 100 10 10g
 
 * loop gain and OTA open-loop gain
+* scripts/ota.tcl takes the unity crossings and the phase margin from these.
 let loop = -v(out)/v(ret)
 let ota = v(out)/(v(vcm)-v(sum))
-let loopmag = mag(loop)
-let otamag = mag(ota)
-let loopph = 180/pi*cph(loop)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let ota_mag = mag(ota)
 let f = real(frequency)
-let n = length(f)
-
-* first fall of |loop| through 1
-let ix = -1
-let i = 1
-while i < n
-  if loopmag[i-1] >= 1 and loopmag[i] < 1
-    let ix = i
-    break
-  end
-  let i = i + 1
-end
-
-* first fall of |ota| through 1
-let jx = -1
-let i = 1
-while i < n
-  if otamag[i-1] >= 1 and otamag[i] < 1
-    let jx = i
-    break
-  end
-  let i = i + 1
-end
-
-if ix < 1 or jx < 1
-  echo "error: unity crossing not found"
-  quit 1
-end
-
-let k = ix
-let t = ln(loopmag[k-1])/(ln(loopmag[k-1])-ln(loopmag[k]))
-let fu = exp(ln(f[k-1])+t*(ln(f[k])-ln(f[k-1])))
-let pm = 180+loopph[k-1]+t*(loopph[k]-loopph[k-1])
-let k = jx
-let t = ln(otamag[k-1])/(ln(otamag[k-1])-ln(otamag[k]))
-let fo = exp(ln(f[k-1])+t*(ln(f[k])-ln(f[k-1])))
-
-* gain_db is the OTA open-loop gain at 10 Hz; the loop gain there is tiny
-* because C2 feeds a resistive sum node.
-let gain = db(otamag[0])
-let fu_mhz = fu/1e6
-let fo_mhz = fo/1e6
-echo "pm_deg = $&pm"
-echo "gbw_mhz = $&fo_mhz"
-echo "gain_db = $&gain"
-echo "loop_ugf_mhz = $&fu_mhz"
+wrdata ota_ac.txt loop_mag loop_phase ota_mag
 .endc
 .end
