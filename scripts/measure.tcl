@@ -2,15 +2,24 @@
 
 namespace eval measure {}
 
-# Rising-edge times in ns, one a line, as edge_logger writes them.
-proc measure::read_edges {path} {
+# The trimmed lines of a file, without blank lines and '#' comments.
+proc measure::read_lines {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    set edges {}
+    set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {$line eq ""} continue
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Rising-edge times in ns, one a line, as edge_logger writes them.
+proc measure::read_edges {path} {
+    set edges {}
+    foreach line [measure::read_lines $path] {
         if {![string is double -strict $line]} { error "measure: bad line in $path: $line" }
         if {[llength $edges] && $line <= [lindex $edges end]} {
             error "measure: edge times in $path do not increase at $line"
@@ -23,13 +32,8 @@ proc measure::read_edges {path} {
 
 # Lines 'name = number' written by a deck; every line must parse.
 proc measure::read_values {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
     set values [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
+    foreach line [measure::read_lines $path] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
             || ![string is double -strict $value]} {
             error "measure: bad line in $path: $line"

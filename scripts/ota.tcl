@@ -7,13 +7,8 @@ namespace eval ota {}
 
 # Rows {f loop_mag loop_phase_deg ota_mag} from wrdata's pairs of columns.
 proc ota::read_sweep {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
     set rows {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
+    foreach line [measure::read_lines $path] {
         if {[llength $line] != 6} { error "ota: bad line in $path: $line" }
         foreach value $line {
             if {![string is double -strict $value]} { error "ota: bad line in $path: $line" }

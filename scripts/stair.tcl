@@ -1,5 +1,7 @@
 # Staircase figures from the phase counter bank's window log.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval stair {
     # datasheet transfer: code = slope * (rail - v0)
     variable slope 541.9
@@ -12,13 +14,8 @@ namespace eval stair {
 }
 
 proc stair::read_steps {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
     set steps [dict create]
-    foreach line [split [string trim $text] \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
+    foreach line [measure::read_lines $path] {
         set key [lindex $line 0]
         switch -- $key {
             step_edge - level_clocks {
@@ -48,13 +45,8 @@ proc stair::read_steps {path} {
 
 # Records {copy close_edge code valid brownout}, in file order.
 proc stair::read_log {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
     set records {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach line [measure::read_lines $path] {
         if {[llength $line] != 5} { error "stair: bad line in $path: $line" }
         foreach value $line {
             if {![string is integer -strict $value]} { error "stair: bad line in $path: $line" }
