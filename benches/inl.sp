@@ -33,10 +33,11 @@ vcm_src vcm_src 0 0.45
 rcm vcm_src vcm 10k
 ccm vcm 0 100p
 
-* closed loop: 0.6 us of wake-up at 0.90 V, then 1 us a level
+* closed loop: 1.6 us at 0.90 V from the enable, then 0.7 us a level, each
+* measured from 0.35 us after its step
 ven en_src 0 pwl(0 0 120n 0 120.1n {vdd})
 ren en_src en 100
-vrail_src rail_src 0 pwl(0 0.90 1.7u 0.90 1.701u 1.00 2.7u 1.00 2.701u 1.10 3.7u 1.10 3.701u 1.20 4.7u 1.20 4.701u 1.30 5.7u 1.30 5.701u 1.40)
+vrail_src rail_src 0 pwl(0 0.90 1.700u 0.90 1.701u 1.00 2.400u 1.00 2.401u 1.10 3.100u 1.10 3.101u 1.20 3.800u 1.20 3.801u 1.30 4.500u 1.30 4.501u 1.40)
 rrail rail_src vrail 100
 xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
 cload0 ph0 0 28f
@@ -94,49 +95,49 @@ coload14 oph14 0 28f
 .control
 set num_threads=1
 save v(ph0) v(oph0) v(vopen) v(vcm) v(xdut.sum) v(xdut.xcore.phi2)
-tran 1n 6.7u
-meas tran closed_first_0 when v(ph0)=$&half_vdd rise=1 td=1.1u
-meas tran closed_last_0 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=1.1u
-meas tran open_first_0 when v(oph0)=$&half_vdd rise=1 td=1.1u
-meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=1.1u
+tran 1n 5.2u
+meas tran closed_first_0 when v(ph0)=$&half_vdd rise=1 td=1.10u
+meas tran closed_last_0 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=1.10u
+meas tran open_first_0 when v(oph0)=$&half_vdd rise=1 td=1.10u
+meas tran open_last_0 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=1.10u
 meas tran vctrl_0 avg v(vopen) from=$&open_first_0 to=$&open_last_0
-meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
-meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.1u
-meas tran closed_first_1 when v(ph0)=$&half_vdd rise=1 td=2.1u
-meas tran closed_last_1 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=2.1u
-meas tran open_first_1 when v(oph0)=$&half_vdd rise=1 td=2.1u
-meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=2.1u
+meas tran sum_release_0 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.10u
+meas tran vcm_release_0 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=1.10u
+meas tran closed_first_1 when v(ph0)=$&half_vdd rise=1 td=2.05u
+meas tran closed_last_1 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=2.05u
+meas tran open_first_1 when v(oph0)=$&half_vdd rise=1 td=2.05u
+meas tran open_last_1 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=2.05u
 meas tran vctrl_1 avg v(vopen) from=$&open_first_1 to=$&open_last_1
-meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
-meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.1u
-meas tran closed_first_2 when v(ph0)=$&half_vdd rise=1 td=3.1u
-meas tran closed_last_2 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=3.1u
-meas tran open_first_2 when v(oph0)=$&half_vdd rise=1 td=3.1u
-meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=3.1u
+meas tran sum_release_1 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.05u
+meas tran vcm_release_1 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.05u
+meas tran closed_first_2 when v(ph0)=$&half_vdd rise=1 td=2.75u
+meas tran closed_last_2 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=2.75u
+meas tran open_first_2 when v(oph0)=$&half_vdd rise=1 td=2.75u
+meas tran open_last_2 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=2.75u
 meas tran vctrl_2 avg v(vopen) from=$&open_first_2 to=$&open_last_2
-meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
-meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.1u
-meas tran closed_first_3 when v(ph0)=$&half_vdd rise=1 td=4.1u
-meas tran closed_last_3 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=4.1u
-meas tran open_first_3 when v(oph0)=$&half_vdd rise=1 td=4.1u
-meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=4.1u
+meas tran sum_release_2 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.75u
+meas tran vcm_release_2 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=2.75u
+meas tran closed_first_3 when v(ph0)=$&half_vdd rise=1 td=3.45u
+meas tran closed_last_3 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=3.45u
+meas tran open_first_3 when v(oph0)=$&half_vdd rise=1 td=3.45u
+meas tran open_last_3 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=3.45u
 meas tran vctrl_3 avg v(vopen) from=$&open_first_3 to=$&open_last_3
-meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
-meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.1u
-meas tran closed_first_4 when v(ph0)=$&half_vdd rise=1 td=5.1u
-meas tran closed_last_4 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=5.1u
-meas tran open_first_4 when v(oph0)=$&half_vdd rise=1 td=5.1u
-meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=5.1u
+meas tran sum_release_3 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.45u
+meas tran vcm_release_3 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=3.45u
+meas tran closed_first_4 when v(ph0)=$&half_vdd rise=1 td=4.15u
+meas tran closed_last_4 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=4.15u
+meas tran open_first_4 when v(oph0)=$&half_vdd rise=1 td=4.15u
+meas tran open_last_4 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=4.15u
 meas tran vctrl_4 avg v(vopen) from=$&open_first_4 to=$&open_last_4
-meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
-meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=5.1u
-meas tran closed_first_5 when v(ph0)=$&half_vdd rise=1 td=6.1u
-meas tran closed_last_5 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=6.1u
-meas tran open_first_5 when v(oph0)=$&half_vdd rise=1 td=6.1u
-meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=6.1u
+meas tran sum_release_4 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.15u
+meas tran vcm_release_4 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.15u
+meas tran closed_first_5 when v(ph0)=$&half_vdd rise=1 td=4.85u
+meas tran closed_last_5 when v(ph0)=$&half_vdd rise=$&periods_plus_one td=4.85u
+meas tran open_first_5 when v(oph0)=$&half_vdd rise=1 td=4.85u
+meas tran open_last_5 when v(oph0)=$&half_vdd rise=$&open_periods_plus_one td=4.85u
 meas tran vctrl_5 avg v(vopen) from=$&open_first_5 to=$&open_last_5
-meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
-meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=6.1u
+meas tran sum_release_5 find v(xdut.sum) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.85u
+meas tran vcm_release_5 find v(vcm) when v(xdut.xcore.phi2)=$&release_level fall=1 td=4.85u
 
 echo "levels = 6" > inl_values.txt
 echo "periods = $&periods" >> inl_values.txt
