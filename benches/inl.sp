@@ -190,6 +190,5 @@ echo "open_last_5 = $&open_last_5" >> inl_values.txt
 echo "vctrl_5 = $&vctrl_5" >> inl_values.txt
 echo "sum_release_5 = $&sum_release_5" >> inl_values.txt
 echo "vcm_release_5 = $&vcm_release_5" >> inl_values.txt
-rusage totaltime
 .endc
 .end

@@ -65,6 +65,5 @@ echo "t_first = $&t1" > offset_values.txt
 echo "t_second = $&t2" >> offset_values.txt
 echo "vctrl_first = $&vctrl_first" >> offset_values.txt
 echo "vctrl_second = $&vctrl_second" >> offset_values.txt
-rusage totaltime
 .endc
 .end

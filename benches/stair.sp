@@ -78,6 +78,5 @@ echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt
 * waveform for the datasheet, on the 1 ns grid
 linearize v(vrail) v(xdut.vctrl) v(xdut.sum)
 wrdata stair_wave.txt v(vrail) v(xdut.vctrl) v(xdut.sum)
-rusage totaltime
 .endc
 .end

@@ -108,6 +108,5 @@ echo "ring_11 = $&ring_11" >> wake_values.txt
 echo "ring_12 = $&ring_12" >> wake_values.txt
 echo "ring_13 = $&ring_13" >> wake_values.txt
 echo "ring_14 = $&ring_14" >> wake_values.txt
-rusage totaltime
 .endc
 .end
