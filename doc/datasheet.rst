@@ -98,7 +98,99 @@ threshold at the 1.00 V code (119), worst over all 32 copies.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures come from the schematic, simulated by the whole sign-off run
+that the README names, at the four corners of the specification: tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and
+ff_cold (1.32 V, -40 C, bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Closed-loop INL (% of span)
+     - at most 0.5
+     - 0.356
+     - 0.485
+     - 0.346
+     - 0.430
+   * - Open-loop INL of the same ring (% of span)
+     - printed
+     - 15.9
+     - 16.2
+     - 15.9
+     - 16.1
+   * - Ring frequency at 1.40 V (MHz)
+     - at most 45
+     - 35.26
+     - 28.68
+     - 28.42
+     - 44.30
+   * - Smallest staircase rise (counts)
+     - at least 50
+     - 75
+     - 60
+     - 59
+     - 96
+   * - Flag delay (clocks)
+     - at most 64 at tt
+     - 59
+     - 48
+     - 49
+     - not raised
+   * - Staircase code against the line (mV)
+     - at most 40 at tt
+     - 18.2
+     - 118
+     - 122
+     - 166
+   * - Wake-up to 1 % (us)
+     - at most 2
+     - 0.396
+     - 0.512
+     - 0.485
+     - 0.219
+   * - OTA phase margin (degrees)
+     - at least 60
+     - 72.6
+     - 76.3
+     - 75.0
+     - 67.2
+   * - Analog power (uW)
+     - at most 250 at tt
+     - 195.4
+     - 145.2
+     - 156.7
+     - 250.9
+   * - Disabled supply current (uA)
+     - printed
+     - 0.027
+     - 0.001
+     - 0.109
+     - 0.033
+
+At ff_cold the codes sit about 25 % above the line (RA x C1 is about 20 %
+low there), so the 0.95 V level stays above the 1.00 V threshold and the flag
+is not raised; at the slow corners they sit about 19 % below it. Both are
+slope errors of the passives before trim.
+
+The 3-sigma offset referred to the rail, from 30 fixed-seed mismatch samples
+of the integrator, fc_switch and nopg clocked at the 1.15 V frequency, spans
+-6.2 to 19.1 mV at tt (mean 6.5 mV), against a limit of +-40 mV.
+
+While disabled, every ring node rests within 0.02 mV of a rail, and vcm moves
+by at most 0.44 mV when the monitor is enabled. No brown-out flag was raised
+in the wake-up runs.
+
+At every dump, sum dips by about 150 mV for 1 ns and vctrl by about 100 mV,
+because C2 couples the dip to the OTA output faster than the OTA can hold it.
+The OTA recovers both within 3 ns, and vctrl then ramps down between dumps
+inside the V-to-I's exponential range (0.86 to 0.97 V at tt), with no ringing
+from one period to the next (``stair_tt.png``).
 
 Plots
 -----

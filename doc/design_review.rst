@@ -21,11 +21,13 @@ was eased.
        105 C, the 0.95 to 1.10 V rise comes to 46 to 51 counts after the
        step deficit, quantization and phase ripple, and the V-to-I floor.
      - serious
-     - V0 = 0.78 V, 56.5 MHz/V, C2 = 2.3 pF (g = 1.14 at 105 C), floor of at
-       most 0.5 MHz. Budget 66.1 - 8.3 - 0.5 - 6, at least 51 counts.
-     - stair bench at every CI corner (``stair.min_rise_counts``). The
-       make target with the steps moved through 8 sub-clock offsets is not
-       built yet.
+     - V0 = 0.78 V, 56.5 MHz/V, floor of at most 0.5 MHz, g = 1.14 at 105 C.
+       The ring's V-to-I has a slope factor of 1.7 to 1.9 rather than 1.3, so
+       C2 is 1.7 pF instead of 2.3 pF to keep that g. Budget
+       66.1 - 8.3 - 0.5 - 6, at least 51 counts.
+     - stair bench at every CI corner (``stair.min_rise_counts``): 59 counts
+       at ss_hot, 60 at ss_cold. The make target with the steps moved
+       through 8 sub-clock offsets is not built yet.
    * - 2
      - Staircase placement. 48-clock levels and 32-clock windows leave a whole
        window in every level only for steps on a window boundary or 16 clocks
@@ -42,9 +44,10 @@ was eased.
      - g is limited by the in-cycle frequency swing and the phase ripple, and
        the V-to-I stays exponential up to the in-cycle peak (about 100 MHz at
        ff_cold).
-     - wake bench at every CI corner (``wake.settle_us``); the stair
-       waveform at tt. A step at ff_cold showing the in-cycle peak is not
-       run yet.
+     - wake bench at every CI corner (``wake.settle_us``, 0.22 to 0.51 us);
+       the stair waveform at tt settles after each step with no ringing from
+       one period to the next. A step at ff_cold showing the in-cycle peak
+       is not run yet.
    * - 4
      - Ripple SFDR at ss_hot. The log curve's open-loop HD2 at m = 0.38 is
        -20 dBc; at g = 0.8 the closed-loop HD2 is -46.8 dBc, and a 1 MHz floor
@@ -62,8 +65,10 @@ was eased.
      - OTA GBW of at least 125 MHz at ss_hot with 60 degrees of margin; the
        INL budget carries the term.
      - inl bench prints the sum error at each packet release
-       (``inl.sum_error_mv_N``) beside ``inl.closed_pct``. The first OTA
-       reaches 116 MHz at ss_hot.
+       (``inl.sum_error_mv_N``) beside ``inl.closed_pct``, which is 0.35 to
+       0.49 % over the corners. The first OTA reaches 119 MHz at ss_hot, short
+       of the 125 MHz of the plan, and its check against I/(C2 2 pi GBW) is
+       not done yet.
    * - 6
      - Sum settling. At 80 MHz GBW the 30 to 39 mV dump step decays to 0.4 to
        0.9 mV within the 10 ns dump phase.
@@ -85,7 +90,8 @@ was eased.
      - serious
      - The offset bench holds the integrator, fc_switch and nopg only,
        clocked by the bench, at tt.
-     - The README records the CPU time of each bench and of one whole run.
+     - The README records the run time of each bench and of one whole run
+       (34 minutes on 8 cores, most of it the INL bench at ff_cold).
    * - 9
      - Flag delay. The flag changes once per window, so its worst delay is
        the clocks to the next window, plus 32, plus latency: 66 or more with
@@ -93,7 +99,8 @@ was eased.
      - serious
      - Threshold at the 1.00 V code (119) in the bench; the delay is taken
        over all 32 window placements.
-     - stair bench with 32 counter copies (``stair.flag_clocks``).
+     - stair bench with 32 counter copies (``stair.flag_clocks``): 59 clocks
+       at tt.
    * - 10
      - False brown-out. Without an enable in the counter, brownout is high
        while the monitor is off and for 60 to 100 clocks after every enable,
@@ -101,8 +108,9 @@ was eased.
      - serious
      - en passes a synchroniser; code_valid and brownout stay low for 8
        windows after reset and after en rises; the first sample only loads.
-     - wake bench with the counter (``wake.flags_raised``). The logic
-       bench and the Icarus reset test are not built yet.
+     - wake bench with the counter (``wake.flags_raised``, none at any
+       corner). The logic bench and the Icarus reset test are not built
+       yet.
    * - 11
      - Disabled ring. With both starving devices off, an odd ring has no
        stable state: nodes crawl through mid-rail and the start depends on
@@ -111,19 +119,23 @@ was eased.
      - NAND stage, enable in one position, starving devices fully on while
        disabled, so the ring is a static chain that stage 0 holds.
      - wake bench starts from an operating point with en low and no ``.ic``;
-       the disabled current is taken from the transient.
+       the disabled current is taken from the transient, and every ring node
+       rests within 0.02 mV of a rail (``wake.ring_rest_mv``).
    * - 12
      - Current into vcm. Holding sum at vcm while the rail still drives RA
        pushes 2 to 9 uA into the reference, a 56 mV shift through 10 kOhm.
      - minor
      - RA and RB are switched off while disabled, and sum is then held at
        vcm with no DC current. Benches feed vcm through 10 kOhm and 100 pF.
-     - wake bench prints ``wake.vcm_excursion_mv``.
+     - wake bench prints ``wake.vcm_excursion_mv``: at most 0.44 mV.
    * - 13
      - Windup after a rail collapse. Below V0 the integrator drives vctrl to
        vdda, and crossing the V-to-I's dead zone back takes 35 to 80 clocks.
      - minor
-     - A clamp holds vctrl a little above the ring's turn-on.
+     - A clamp holds vctrl a little above the ring's turn-on. Not built
+       yet: a follower clamp must sink the OTA's whole pull-up current, which
+       its first sizing could not do within 0.2 V of the turn-on. While
+       disabled, vctrl is parked at vdda.
      - The rail collapse make target is not built yet.
 
 The headroom of the PMOS input pair at Vcm = 0.45 V and of the sum switches

@@ -43,7 +43,31 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm, the 10 u
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (xschem leaves and the SPICE levels above them, with estimated wire loads), simulated by `signoff run signoff/hushrail.toml` as `.ci/run` calls it, on the commit that added the INL bench's 0.7 us levels. No layout is drawn yet. The last line of that run is SIGNOFF OPEN: every transistor row below is met (the stretch row of 0.2 % INL is missed at every corner, and gates nothing), and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Closed-loop INL, % of span (at most 0.5) | 0.356 | 0.485 | 0.346 | 0.430 |
+| Open-loop INL of the same ring, % of span (printed) | 15.9 | 16.2 | 15.9 | 16.1 |
+| Frequency at 1.40 V, MHz (at most 45) | 35.26 | 28.68 | 28.42 | 44.30 |
+| Smallest staircase rise, counts (at least 50) | 75 | 60 | 59 | 96 |
+| Flag delay, clocks (at most 64, at tt) | 59 | | | |
+| Staircase code against the datasheet line, mV (at most 40, at tt) | 18.2 | | | |
+| Wake-up to 1 % of the final frequency, us (at most 2) | 0.396 | 0.512 | 0.485 | 0.219 |
+| OTA phase margin, degrees (at least 60) | 72.6 | 76.3 | 75.0 | 67.2 |
+| Analog power, uW (at most 250, at tt) | 195.4 | | | |
+| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -6.2 to 19.1 | | | |
+
+The staircase codes (copy 0 / copy 16) against the datasheet line are:
+
+| Rail (V) | Line | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 0.95 | 92 | 102 / 97 | 83 / 78 | 84 / 78 | 125 / 121 |
+| 1.10 | 173 | 177 / 172 | 143 / 139 | 143 / 137 | 221 / 219 |
+| 1.25 | 255 | 255 / 258 | 208 / 211 | 203 / 209 | 323 / 324 |
+| 1.40 | 336 | 339 / 334 | 274 / 272 | 273 / 270 | 426 / 423 |
+
+The slope moves with RA x C1 over the corners (about -20 % at ff_cold and +23 % at ss_hot), which the specification states before trim; the flag delay and the function row are held at tt. Other figures printed by the same run: disabled supply current 0.001 to 0.11 uA, vcm moved by at most 0.44 mV at enable, disabled ring nodes within 0.02 mV of a rail, no brown-out flag raised in the wake-up run, OTA unity-gain frequency 119 MHz (ss_hot) to 292 MHz (ff_cold) and DC gain 52.5 to 58.4 dB. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
 
 ## Building and testing
 
@@ -58,7 +82,15 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 with X
 
 `.ci/run` installs what it needs and calls `make check`.
 
-CPU_TABLE
+Each bench run is one ngspice thread. The times below are the run times of the same sign-off run, from the times of each run's files, with all 8 cores busy; the offset bench is 30 mismatch samples at tt. The whole `.ci/run` took 34.4 minutes of wall time (175 CPU minutes) on 8 cores.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ota | under 1 s | 1 s | under 1 s | under 1 s |
+| inl | 26.7 min | 20.2 min | 20.3 min | 34.4 min |
+| stair | 10.8 min | 8.7 min | 8.3 min | 14.3 min |
+| wake | 7.4 min | 5.6 min | 5.6 min | 9.5 min |
+| offset | 8 s a sample, 30 samples | | | |
 
 ## Layout of the repository
 
