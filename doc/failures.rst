@@ -101,3 +101,17 @@ The INL transient at ff_cold stopped again
   "Timestep too small ... trouble with node vdda" at 4.95 us instead, in the
   1.20 V level. The INL bench now runs at reltol = 1e-4, which ran a 1.2 us
   test of the failing ff_cold deck through, at about 2.3 times the CPU.
+
+The first vctrl clamp could not hold vctrl
+  The integrator's first clamp was a PMOS follower whose gate sat one
+  source-gate drop below a replica of the V-to-I input at the ring's turn-on
+  current. When the rail falls below V0 the follower must sink the OTA's
+  whole output pull-up current, tens of uA, and at the sizes tried that put
+  vctrl some 0.2 V above the turn-on, near vdda at tt, so it did not limit
+  the windup. The clamp was taken out of this cut; vctrl is parked at vdda
+  while disabled, and the clamp stands in the pending list.
+
+INL read too high at reltol = 1e-3
+  At ss_cold the INL bench gave 0.67 % of span at reltol = 1e-3 and 0.46 to
+  0.49 % at 1e-4 with the same circuit, so the looser tolerance was
+  measuring its own integration error. The INL bench keeps 1e-4.
