@@ -40,7 +40,8 @@ xbuffer13 vdda vssa ring13 ph13 phase_buffer
 xbuffer14 vdda vssa ring14 ph14 phase_buffer
 
 * feedback clock
-* The nopg has its own buffer on ring7, so ph0 to ph14 all drive alike.
+* The nopg has its own buffer on ring7, so ph0 to ph14 all drive alike;
+* ring7 carries one buffer input more than the other ring nodes.
 xclock_buffer vdda vssa ring7 fb_clk phase_buffer
 xnopg vdda vssa fb_clk en phi1 phi1b phi2 phi2b nopg
 xswitch vdda vssa sum phi1 phi1b phi2 phi2b fc_switch
