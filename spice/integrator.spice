@@ -35,7 +35,7 @@ xrb11 rb10 vssa vssa rppd w=1u l=38.6u b=0 m=1
 * disable switches
 * The switches sit at the sum end, where the voltage is always near Vcm, so
 * their resistance is constant and only scales RA and RB by the same share.
-xsw_ra ra_end en sum vssa sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.52p ad=1.52p ps=9.52u pd=8.76u  $ 0.1% of RA at ss_cold
+xsw_ra ra_end en sum vssa sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.52p ad=1.52p ps=9.52u pd=8.76u  $ about 1.1 kOhm at ss_cold, 1.4 % of RA
 xsw_rb rb_top en sum vssa sg13_lv_nmos w=5.8u l=0.13u ng=2 m=1 as=1.10p ad=1.10p ps=7.32u pd=6.56u  $ scaled by RA/RB to keep the ratio
 xsw_park sum en_b vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds sum at vcm while disabled, carries no DC
 xinv_p en_b en vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ minimum inverter for en_b
