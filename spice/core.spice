@@ -39,12 +39,21 @@ xbuffer12 vdda vssa ring12 ph12 phase_buffer
 xbuffer13 vdda vssa ring13 ph13 phase_buffer
 xbuffer14 vdda vssa ring14 ph14 phase_buffer
 
-* feedback clock
-* The nopg has its own buffer on ring7, so ph0 to ph14 all drive alike;
-* ring7 carries one buffer input more than the other ring nodes.
-xclock_buffer vdda vssa ring7 fb_clk phase_buffer
-xnopg vdda vssa fb_clk en phi1 phi1b phi2 phi2b nopg
-xswitch vdda vssa sum phi1 phi1b phi2 phi2b fc_switch
+* feedback units
+* C1 is split into three units, each clocked by its own ring node five
+* stages apart, so a packet of C1/6 leaves every five ring edges instead of
+* C1/2 every fifteen. Each dip at sum and each step of vctrl is a third as
+* large for the same loop gain per period. ring2, ring7 and ring12 carry one
+* buffer input more than the other ring nodes.
+xclock_buffer0 vdda vssa ring2 fb_clk0 phase_buffer
+xnopg0 vdda vssa fb_clk0 en phi1_0 phi1b_0 phi2_0 phi2b_0 nopg
+xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 fc_switch
+xclock_buffer1 vdda vssa ring7 fb_clk1 phase_buffer
+xnopg1 vdda vssa fb_clk1 en phi1_1 phi1b_1 phi2_1 phi2b_1 nopg
+xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 fc_switch
+xclock_buffer2 vdda vssa ring12 fb_clk2 phase_buffer
+xnopg2 vdda vssa fb_clk2 en phi1_2 phi1b_2 phi2_2 phi2b_2 nopg
+xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 fc_switch
 
 * estimated wire loads
 cw_ring0 ring0 vssa 5f
@@ -62,11 +71,21 @@ cw_ring11 ring11 vssa 5f
 cw_ring12 ring12 vssa 5f
 cw_ring13 ring13 vssa 5f
 cw_ring14 ring14 vssa 5f
-cw_fb_clk fb_clk vssa 10f
-cw_phi1 phi1 vssa 10f
-cw_phi1b phi1b vssa 10f
-cw_phi2 phi2 vssa 10f
-cw_phi2b phi2b vssa 10f
+cw_fb_clk0 fb_clk0 vssa 10f
+cw_phi1_0 phi1_0 vssa 10f
+cw_phi1b_0 phi1b_0 vssa 10f
+cw_phi2_0 phi2_0 vssa 10f
+cw_phi2b_0 phi2b_0 vssa 10f
+cw_fb_clk1 fb_clk1 vssa 10f
+cw_phi1_1 phi1_1 vssa 10f
+cw_phi1b_1 phi1b_1 vssa 10f
+cw_phi2_1 phi2_1 vssa 10f
+cw_phi2b_1 phi2b_1 vssa 10f
+cw_fb_clk2 fb_clk2 vssa 10f
+cw_phi1_2 phi1_2 vssa 10f
+cw_phi1b_2 phi1b_2 vssa 10f
+cw_phi2_2 phi2_2 vssa 10f
+cw_phi2b_2 phi2b_2 vssa 10f
 cw_vbp vbp vssa 30f
 cw_vbn vbn vssa 30f
 

@@ -11,35 +11,35 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=phi1}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=phi1b}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=phi2}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=phi2b}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=12.75u l=12.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=topa}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vssa}
-T {12.75u square for 0.246 pF, bottom
-plate (c1) on vssa keeps its
+T {7.5u square for 85.6 fF, one sixth of C1,
+bottom plate on vssa keeps its
 parasitic off the switched node} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MSa l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MSa l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=1.02p ad=0.57p ps=7.36u pd=3.76u}
 C {lab_pin.sym} 440 -30 0 1 {name=l3 lab=sum}
 C {lab_pin.sym} 400 0 0 0 {name=l4 lab=phi2}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=topa}
 C {lab_pin.sym} 440 0 0 1 {name=l6 lab=vssa}
-T {8u for about 1.1k at ss_cold with
-0.45 V at both ends, NMOS only as
-a PMOS is off there} 360 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MEa l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {3u, about 3k at ss_cold, settles the
+86 fF unit in 0.3 ns; NMOS only, as
+a PMOS is off at 0.45 V} 360 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MEa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 860 -30 0 1 {name=l7 lab=topa}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=phi1}
 C {lab_pin.sym} 860 30 0 1 {name=l9 lab=vssa}
 C {lab_pin.sym} 860 0 0 1 {name=l10 lab=vssa}
-T {2u is enough with full vdda drive,
-kept small for less charge
-injection} 780 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MDa l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1u empties the unit with full
+vdda drive, small for less
+charge injection} 780 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MDa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1280 -30 0 1 {name=l11 lab=sum}
 C {lab_pin.sym} 1240 0 0 0 {name=l12 lab=phi2b}
 C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=sum}
@@ -47,35 +47,35 @@ C {lab_pin.sym} 1280 0 0 1 {name=l14 lab=vssa}
 T {half-size dummy on the complement
 soaks up the sum side switch
 charge at release} 1200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C1b model=cap_cmim w=12.75u l=12.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C1b model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l15 lab=topb}
 C {lab_pin.sym} 1680 30 0 1 {name=l16 lab=vssa}
-T {12.75u square for 0.246 pF, bottom
-plate (c1) on vssa keeps its
+T {7.5u square for 85.6 fF, one sixth of C1,
+bottom plate on vssa keeps its
 parasitic off the switched node} 1620 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSb l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSb l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=1.02p ad=0.57p ps=7.36u pd=3.76u}
 C {lab_pin.sym} 2120 -30 0 1 {name=l17 lab=sum}
 C {lab_pin.sym} 2080 0 0 0 {name=l18 lab=phi1}
 C {lab_pin.sym} 2120 30 0 1 {name=l19 lab=topb}
 C {lab_pin.sym} 2120 0 0 1 {name=l20 lab=vssa}
-T {8u for about 1.1k at ss_cold with
-0.45 V at both ends, NMOS only as
-a PMOS is off there} 2040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MEb l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {3u, about 3k at ss_cold, settles the
+86 fF unit in 0.3 ns; NMOS only, as
+a PMOS is off at 0.45 V} 2040 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MEb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 290 0 1 {name=l21 lab=topb}
 C {lab_pin.sym} -20 320 0 0 {name=l22 lab=phi2}
 C {lab_pin.sym} 20 350 0 1 {name=l23 lab=vssa}
 C {lab_pin.sym} 20 320 0 1 {name=l24 lab=vssa}
-T {2u is enough with full vdda drive,
-kept small for less charge
-injection} -60 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 320 0 0 {name=MDb l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1u empties the unit with full
+vdda drive, small for less
+charge injection} -60 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 320 0 0 {name=MDb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 440 290 0 1 {name=l25 lab=sum}
 C {lab_pin.sym} 400 320 0 0 {name=l26 lab=phi1b}
 C {lab_pin.sym} 440 350 0 1 {name=l27 lab=sum}
