@@ -52,3 +52,18 @@ $(LOGGER): benches/cosim/edge_logger.sv
 RUNS ?= build/signoff/hushrail/spec
 plots:
 	tclsh scripts/plots.tcl $(RUNS)/stair/tt $(RUNS)/inl/tt doc/plots
+
+# drawn core, written to build/layout
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/plots/core_layout.png
