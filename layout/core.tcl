@@ -117,6 +117,7 @@ proc row_cell {name devices above below full rowtop {zone {}} {attach {}}} {
                 magic::gencell sg13g2::sg13_lv_${kind}mos $inst w $w l $l nf 1 topc 1 botc 0 {*}$extra
                 load $name
                 lassign [point $inst/D] dx dy
+                # Metal2 lines of 0.2 um count as wide (M2.e), so they keep 0.26 um apart.
                 set need [expr {$m2_right + 0.26 - ($dx - 0.3)}]
                 if {$need > 0} {
                     select cell $inst
@@ -379,8 +380,9 @@ for {set k 0} {$k < 3} {incr k} {
 lappend switch_attach [list sum [expr {$unit_start + 3 * $cap_pitch}]]
 set switch_zone {}
 foreach k {0 1 2} { lappend switch_zone phi1_$k phi1b_$k phi2_$k phi2b_$k }
-# The switch row takes the en track's place as an empty one, so its tracks line up with the units'.
-set switch_info [row_cell switches $switch_devices [concat {-} $switch_above] {sum} {vdda vssa} 3.0 \
+# Empty tracks in the switch row keep its rails level with the units' rails.
+while {[llength $switch_above] < [llength $unit_above]} { set switch_above [linsert $switch_above 0 -] }
+set switch_info [row_cell switches $switch_devices $switch_above {sum} {vdda vssa} 3.0 \
     $switch_zone $switch_attach]
 
 # Top cell
@@ -471,15 +473,18 @@ proc stage_point {k net which} {
     set y [expr {$row_y($stage_row($k)) + [track_y $stage_info $net]}]
     return [list $x $y]
 }
+# Ring hops alternate between two metal5 levels under the stage's input track, so neighbouring
+# hops in the top row, which overlap by one slot, never share a level.
 proc hop_y {k row} {
-    global row_y
-    return [expr {$row_y($row) + 6.0 + ($k % 2) * 0.6}]
+    global row_y level_pitch
+    return [expr {$row_y($row) + 6.0 + ($k % 2) * $level_pitch}]
 }
 for {set k 0} {$k < 15} {incr k} {
     set next [expr {($k + 1) % 15}]
     lassign [stage_point $k out 0] x1 y1
     lassign [stage_point $next in 0] x2 y2
     if {$k == 14} {
+        # above the output track, clear of the hop that leaves the same slot of stage 0
         set level [expr {$row_y(bottom) + 9.6}]
     } else {
         set level [hop_y $k $stage_row($next)]
@@ -504,8 +509,8 @@ for {set k 0} {$k < 15} {incr k} {
 
 # feedback clocks and phases on metal5 levels over the feedback row
 proc feedback_level {i} {
-    global row_y
-    return [expr {$row_y(feedback) + 4.0 + $i * 0.6}]
+    global row_y level_pitch
+    return [expr {$row_y(feedback) + 4.0 + $i * $level_pitch}]
 }
 foreach k {0 1 2} stage {2 7 12} {
     lassign [stage_point $stage out [expr {$stage_row($stage) eq "bottom" ? 1 : 2}]] x1 y1
