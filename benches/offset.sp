@@ -2,13 +2,13 @@ hushrail offset: integrator and switched capacitor clocked at the 1.15 V frequen
 
 .include $ROOT/spice/integrator.spice
 
-* 20.886 MHz is the datasheet frequency at 1.15 V, so any drift of vctrl is
+* 20.159 MHz is the datasheet frequency at 1.15 V, so any drift of vctrl is
 * the offset of the integrator and the switched capacitor
-.param period={1/20.886meg}
-.csparam period={1/20.886meg}
+.param period={1/20.159meg}
+.csparam period={1/20.159meg}
 .csparam t_first=300n
-.csparam windows=4
-.csparam gap=17
+.csparam windows=2
+.csparam gap=8
 
 * supplies and references
 vdda vdda_src 0 {vdd}
@@ -18,7 +18,7 @@ vssa vssa 0 0
 iref vdda ibias 10u
 rref vdda ibias 20meg
 vcm_src vcm_src 0 0.45
-rcm vcm_src vcm 10k
+rcm vcm_src vcm 1k
 ccm vcm 0 100p
 ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_src en 100
@@ -28,20 +28,44 @@ rrail rail_src vrail 100
 xbias vdda vssa ibias en nbias pbias bias
 xintegrator vdda vssa vrail vcm sum vctrl pbias en integrator
 
-* bench clock through a phase buffer, as a ring node drives it
-vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p {period/2-100p} {period})
-rclk clk_src clk 1k
-cclk clk 0 5f
-xclock_buffer vdda vssa clk fb_clk phase_buffer
-xnopg vdda vssa fb_clk en phi1 phi1b phi2 phi2b nopg
-xswitch vdda vssa sum phi1 phi1b phi2 phi2b fc_switch
+* bench clocks through phase buffers, as ring nodes drive them
+* The three feedback units take clocks a third of a period apart, as ring2,
+* ring7 and ring12 do, so the six packets are evenly spaced.
+vclk0 clk_src0 0 pulse(0 {vdd} 20n 100p 100p {period/2-100p} {period})
+vclk1 clk_src1 0 pulse(0 {vdd} {20n+period/3} 100p 100p {period/2-100p} {period})
+vclk2 clk_src2 0 pulse(0 {vdd} {20n+2*period/3} 100p 100p {period/2-100p} {period})
+rclk0 clk_src0 clk0 1k
+rclk1 clk_src1 clk1 1k
+rclk2 clk_src2 clk2 1k
+cclk0 clk0 0 5f
+cclk1 clk1 0 5f
+cclk2 clk2 0 5f
+xclock_buffer0 vdda vssa clk0 fb_clk0 phase_buffer
+xclock_buffer1 vdda vssa clk1 fb_clk1 phase_buffer
+xclock_buffer2 vdda vssa clk2 fb_clk2 phase_buffer
+xnopg0 vdda vssa fb_clk0 en phi1_0 phi1b_0 phi2_0 phi2b_0 nopg
+xnopg1 vdda vssa fb_clk1 en phi1_1 phi1b_1 phi2_1 phi2b_1 nopg
+xnopg2 vdda vssa fb_clk2 en phi1_2 phi1b_2 phi2_2 phi2b_2 nopg
+xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 fc_switch
+xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 fc_switch
+xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 fc_switch
 
 * wire loads as in the core and the top level
-cw_fb_clk fb_clk vssa 10f
-cw_phi1 phi1 vssa 10f
-cw_phi1b phi1b vssa 10f
-cw_phi2 phi2 vssa 10f
-cw_phi2b phi2b vssa 10f
+cw_fb_clk0 fb_clk0 vssa 10f
+cw_fb_clk1 fb_clk1 vssa 10f
+cw_fb_clk2 fb_clk2 vssa 10f
+cw_phi1_0 phi1_0 vssa 10f
+cw_phi1b_0 phi1b_0 vssa 10f
+cw_phi2_0 phi2_0 vssa 10f
+cw_phi2b_0 phi2b_0 vssa 10f
+cw_phi1_1 phi1_1 vssa 10f
+cw_phi1b_1 phi1b_1 vssa 10f
+cw_phi2_1 phi2_1 vssa 10f
+cw_phi2b_1 phi2b_1 vssa 10f
+cw_phi1_2 phi1_2 vssa 10f
+cw_phi1b_2 phi1b_2 vssa 10f
+cw_phi2_2 phi2_2 vssa 10f
+cw_phi2b_2 phi2b_2 vssa 10f
 cw_sum sum vssa 30f
 cw_vctrl vctrl vssa 20f
 * V-to-I gate on vctrl
@@ -58,7 +82,8 @@ let span = windows*period
 let t1_end = t1 + span
 let t2_end = t2 + span
 let t_stop = t2_end + 10n
-tran 0.5n $&t_stop
+tran 0.5n $&t_stop 0 5n
+rusage time
 meas tran vctrl_first avg v(vctrl) from=$&t1 to=$&t1_end
 meas tran vctrl_second avg v(vctrl) from=$&t2 to=$&t2_end
 echo "t_first = $&t1" > offset_values.txt

@@ -20,19 +20,24 @@ xota vdda vssa vcm sum out pbias en ota
 vrail rail 0 1.15
 xra rail sum vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrb sum vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
-xc1 sum vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
+* one C1 unit of each of the three feedback units is on sum at any time
+xc1a sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1b sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1c sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
 csum sum 0 60f
 
 * C2 closes the loop from the test node
-xc2 ret sum cap_cmim w=33.6e-6 l=33.6e-6 m=1
+xc2 ret sum cap_cmim w=35.1e-6 l=35.1e-6 m=1
 
 * output load: V-to-I input device, wire, and a replica of C2 into a copy of sum
 xvtoi vssa out vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 cwire out 0 20f
-xc2r out sumr cap_cmim w=33.6e-6 l=33.6e-6 m=1
+xc2r out sumr cap_cmim w=35.1e-6 l=35.1e-6 m=1
 xrar rail sumr vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrbr sumr vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
-xc1r sumr vssa cap_cmim w=12.75e-6 l=12.75e-6 m=1
+xc1ar sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1br sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1cr sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
 csumr sumr 0 {60f+cin}
 .param cin=50f
 

@@ -1,12 +1,16 @@
-hushrail wake-up: enable after 1 us with the rail at 1.2 V
+hushrail wake-up: enable at 0.3 us with the rail at 1.2 V, then power at 1.40 V
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
 
-.csparam t_enable=1u
-.csparam t_stop=4u
+* The counters qualify eight windows after the enable, so the record runs
+* 3 us past it to see qualified flags at both rail levels.
+.csparam t_enable=0.3u
+.csparam t_step=1.6u
+.csparam t_stop=3.3u
 .csparam vdd_value={vdd}
-.param t_enable=1u
+.param t_enable=0.3u t_step=1.6u
+.option rshunt=1e12
 
 * supplies and references
 vdda vdda_src 0 {vdd}
@@ -18,13 +22,13 @@ vref_sense vdda ref_top 0
 iref ref_top ibias 10u
 rref ref_top ibias 20meg
 vcm_src vcm_src 0 0.45
-rcm vcm_src vcm 10k
+rcm vcm_src vcm 1k
 ccm vcm 0 100p
 
 * enable and rail
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 ren en_src en 100
-vrail_src rail_src 0 1.2
+vrail_src rail_src 0 pwl(0 1.2 {t_step} 1.2 {t_step+1n} 1.4)
 rrail rail_src vrail 100
 
 xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
@@ -60,35 +64,37 @@ abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6
 set num_threads=1
 save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl) v(xdut.xcore.ring0) v(xdut.xcore.ring1) v(xdut.xcore.ring2) v(xdut.xcore.ring3) v(xdut.xcore.ring4) v(xdut.xcore.ring5) v(xdut.xcore.ring6) v(xdut.xcore.ring7) v(xdut.xcore.ring8) v(xdut.xcore.ring9) v(xdut.xcore.ring10) v(xdut.xcore.ring11) v(xdut.xcore.ring12) v(xdut.xcore.ring13) v(xdut.xcore.ring14)
 tran 1n $&t_stop
-meas tran i_disabled avg i(vdda) from=0.5u to=0.95u
-meas tran i_reference_disabled avg i(vref_sense) from=0.5u to=0.95u
-meas tran i_enabled avg i(vdda) from=3u to=4u
-meas tran i_rail avg i(vrail_src) from=3u to=4u
+rusage time
+meas tran i_disabled avg i(vdda) from=0.1u to=0.28u
+meas tran i_reference_disabled avg i(vref_sense) from=0.1u to=0.28u
+meas tran i_enabled avg i(vdda) from=2.3u to=3.3u
+meas tran i_rail avg i(vrail_src) from=2.3u to=3.3u
 meas tran vcm_max max v(vcm)
 meas tran vcm_min min v(vcm)
-meas tran vctrl_disabled avg v(xdut.vctrl) from=0.5u to=0.95u
-meas tran ring_0 avg v(xdut.xcore.ring0) from=0.5u to=0.95u
-meas tran ring_1 avg v(xdut.xcore.ring1) from=0.5u to=0.95u
-meas tran ring_2 avg v(xdut.xcore.ring2) from=0.5u to=0.95u
-meas tran ring_3 avg v(xdut.xcore.ring3) from=0.5u to=0.95u
-meas tran ring_4 avg v(xdut.xcore.ring4) from=0.5u to=0.95u
-meas tran ring_5 avg v(xdut.xcore.ring5) from=0.5u to=0.95u
-meas tran ring_6 avg v(xdut.xcore.ring6) from=0.5u to=0.95u
-meas tran ring_7 avg v(xdut.xcore.ring7) from=0.5u to=0.95u
-meas tran ring_8 avg v(xdut.xcore.ring8) from=0.5u to=0.95u
-meas tran ring_9 avg v(xdut.xcore.ring9) from=0.5u to=0.95u
-meas tran ring_10 avg v(xdut.xcore.ring10) from=0.5u to=0.95u
-meas tran ring_11 avg v(xdut.xcore.ring11) from=0.5u to=0.95u
-meas tran ring_12 avg v(xdut.xcore.ring12) from=0.5u to=0.95u
-meas tran ring_13 avg v(xdut.xcore.ring13) from=0.5u to=0.95u
-meas tran ring_14 avg v(xdut.xcore.ring14) from=0.5u to=0.95u
+meas tran vctrl_disabled avg v(xdut.vctrl) from=0.1u to=0.28u
+meas tran ring_0 avg v(xdut.xcore.ring0) from=0.1u to=0.28u
+meas tran ring_1 avg v(xdut.xcore.ring1) from=0.1u to=0.28u
+meas tran ring_2 avg v(xdut.xcore.ring2) from=0.1u to=0.28u
+meas tran ring_3 avg v(xdut.xcore.ring3) from=0.1u to=0.28u
+meas tran ring_4 avg v(xdut.xcore.ring4) from=0.1u to=0.28u
+meas tran ring_5 avg v(xdut.xcore.ring5) from=0.1u to=0.28u
+meas tran ring_6 avg v(xdut.xcore.ring6) from=0.1u to=0.28u
+meas tran ring_7 avg v(xdut.xcore.ring7) from=0.1u to=0.28u
+meas tran ring_8 avg v(xdut.xcore.ring8) from=0.1u to=0.28u
+meas tran ring_9 avg v(xdut.xcore.ring9) from=0.1u to=0.28u
+meas tran ring_10 avg v(xdut.xcore.ring10) from=0.1u to=0.28u
+meas tran ring_11 avg v(xdut.xcore.ring11) from=0.1u to=0.28u
+meas tran ring_12 avg v(xdut.xcore.ring12) from=0.1u to=0.28u
+meas tran ring_13 avg v(xdut.xcore.ring13) from=0.1u to=0.28u
+meas tran ring_14 avg v(xdut.xcore.ring14) from=0.1u to=0.28u
 echo "vdd = $&vdd_value" > wake_values.txt
 echo "t_enable = $&t_enable" >> wake_values.txt
+echo "t_step = $&t_step" >> wake_values.txt
 echo "i_disabled = $&i_disabled" >> wake_values.txt
 echo "i_reference_disabled = $&i_reference_disabled" >> wake_values.txt
 echo "i_enabled = $&i_enabled" >> wake_values.txt
 echo "i_rail = $&i_rail" >> wake_values.txt
-echo "v_rail = 1.2" >> wake_values.txt
+echo "v_rail = 1.4" >> wake_values.txt
 echo "vcm_max = $&vcm_max" >> wake_values.txt
 echo "vcm_min = $&vcm_min" >> wake_values.txt
 echo "vcm_nominal = 0.45" >> wake_values.txt

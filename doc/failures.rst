@@ -115,3 +115,19 @@ INL read too high at reltol = 1e-3
   At ss_cold the INL bench gave 0.67 % of span at reltol = 1e-3 and 0.46 to
   0.49 % at 1e-4 with the same circuit, so the looser tolerance was
   measuring its own integration error. The INL bench keeps 1e-4.
+
+Disabled monitor found no operating point at ss_cold
+  With the supply at its full value from the start and the monitor disabled,
+  the closed-loop INL deck found no operating point at ss, 1.08 V, -40 C:
+  gmin stepping, source stepping and the transient start all failed, as the
+  supply ramp had only hidden behind ngspice's transient fallback. A shunt
+  of 1 TOhm on every node (``.option rshunt=1e12``, 1 pA/V) lets the
+  operating point converge at once, and the benches that start disabled now
+  set it in place of the ramp.
+
+Three feedback units cost the offset bench five times its CPU
+  With C1 split into three units, each with its own nopg, the offset bench
+  took 41 to 58 s a mismatch sample instead of 8 s: six clock edges a period
+  instead of two, each a burst of short steps through a nopg. Its two
+  averaging windows are now two periods long and eight periods apart, which
+  still averages whole periods of the six-packet cycle.

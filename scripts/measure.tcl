@@ -2,11 +2,21 @@
 
 namespace eval measure {}
 
-# The trimmed lines of a file, without blank lines and '#' comments.
-proc measure::read_lines {path} {
+proc measure::read_text {path} {
     set file [open $path]
     set text [read $file]
     close $file
+    return $text
+}
+
+# Every line of a file as it stands.
+proc measure::read_raw {path} {
+    return [split [string trimright [measure::read_text $path] \n] \n]
+}
+
+# The trimmed lines of a file, without blank lines and '#' comments.
+proc measure::read_lines {path} {
+    set text [measure::read_text $path]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]

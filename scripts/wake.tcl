@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] stair.tcl]
 
 namespace eval wake {
     variable tolerance 0.01
-    variable final_ns 500.0
+    variable final_ns 400.0
 }
 
 # Supply currents as ngspice reports them: negative while a source delivers.
@@ -16,12 +16,23 @@ proc wake::power_uw {values} {
     return [expr {1e6 * ($supply + $rail)}]
 }
 
+# Settling at 1.2 V uses the edges before the rail steps to 1.40 V. A ring
+# still moving when the final window begins has not shown that it settled.
 proc wake::settle_us {values edges} {
     variable tolerance
     variable final_ns
     set enable_ns [expr {1e9 * [measure::value $values t_enable]}]
-    lassign [measure::settle_time $edges $final_ns $tolerance] settled final
+    set step_ns [expr {1e9 * [measure::value $values t_step]}]
+    set before {}
+    foreach edge $edges {
+        if {$edge <= $step_ns} { lappend before $edge }
+    }
+    if {[llength $before] < 2} { error "wake: no ring edges before the rail step" }
+    lassign [measure::settle_time $before $final_ns $tolerance] settled final
     if {$settled < $enable_ns} { error "wake: ring settled before it was enabled" }
+    if {$settled > [lindex $before end] - $final_ns} {
+        error "wake: ring still moving in the final [format %.0f $final_ns] ns before the rail step"
+    }
     return [list [expr {($settled - $enable_ns) / 1000.0}] $final]
 }
 

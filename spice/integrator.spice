@@ -4,9 +4,10 @@
 
 * amplifier and integrating capacitor
 xota vdda vssa vcm sum vctrl ibias en ota
-* The ring's V-to-I has a slope factor n of 1.7 to 1.9, so C2 is 1.7 pF
-* rather than the planned 2.3 pF to keep g near 1.14 at 105 C.
-xc2 sum vctrl cap_cmim w=33.6u l=33.6u  $ 1.7 pF
+* The ring's V-to-I has a slope factor n of about 1.65 at 105 C, so C2 is
+* 1.85 pF for g = 1.18 there, just above 1.14. A larger C2 would cut the
+* OTA's ramp error further but take g below what the ripple needs.
+xc2 sum vctrl cap_cmim w=35.1u l=35.1u  $ 1.85 pF
 
 * RA: 8 units of 10 kOhm
 * RA and RB are built from one unit, so V0 = Vcm*(1+RA/RB) tracks over corners

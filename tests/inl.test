@@ -1,46 +1,125 @@
 package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts inl.tcl]
+source [file join $root scripts inl_bench.tcl]
 
-proc level {values index rail vctrl closed_period open_period sum} {
-    # edge times in s: three closed-loop periods from 1 us, one open-loop
-    # period from 2 us, sum against vcm = 0.45 V
+# rail, one period from 1 us, vctrl, vcm and sum all at 0.45 V
+proc level {values index rail period vctrl} {
     dict set values rail_$index $rail
+    dict set values first_$index 1e-6
+    dict set values last_$index [expr {1e-6 + $period}]
     dict set values vctrl_$index $vctrl
-    dict set values closed_first_$index 1e-6
-    dict set values closed_last_$index [expr {1e-6 + 3 * $closed_period}]
-    dict set values open_first_$index 2e-6
-    dict set values open_last_$index [expr {2e-6 + $open_period}]
-    dict set values sum_release_$index $sum
-    dict set values vcm_release_$index 0.45
+    foreach name {sum_mean sum_release vcm_mean vcm_release} {
+        dict set values ${name}_$index 0.45
+    }
     return $values
 }
 
-set values [dict create levels 3 periods 3 open_periods 1]
-set values [level $values 0 0.9 0.80 100e-9 125e-9 0.452]
-set values [level $values 1 1.15 0.75 50e-9 62.5e-9 0.449]
-set values [level $values 2 1.4 0.70 25e-9 25e-9 0.455]
+set values [dict create levels 3]
+set values [level $values 0 0.90 100e-9 0.80]
+set values [level $values 1 1.15 50e-9 0.75]
+set values [level $values 2 1.40 25e-9 0.70]
 
-test levels-known "frequencies, vctrl and sum error per level" -body {
-    lmap row [inl::levels $values] { lmap value $row { format %.3f $value } }
-} -result {{0.900 0.800 10.000 8.000 2.000} {1.150 0.750 20.000 16.000 -1.000} {1.400 0.700 40.000 40.000 5.000}}
+test closed-known "frequency from one period, values per level" -body {
+    lmap row [inl::closed_levels $values] {
+        format "%.3f %.3f %.2f" [dict get $row rail] [dict get $row f] [dict get $row vctrl]
+    }
+} -result {{0.900 10.000 0.80} {1.150 20.000 0.75} {1.400 40.000 0.70}}
 
-test levels-backwards "edge times out of order fail" -body {
-    inl::levels [dict replace $values closed_last_1 0.5e-6]
+test closed-backwards "a period that ends before it starts fails" -body {
+    inl::closed_levels [dict replace $values last_1 0.5e-6]
 } -returnCodes error -match glob -result {*does not follow*}
 
-test levels-missing "a missing level value fails" -body {
-    inl::levels [dict remove $values open_last_2]
-} -returnCodes error -match glob -result {*no value named open_last_2*}
+test closed-order "rail levels out of order fail" -body {
+    inl::closed_levels [dict replace $values rail_1 0.85]
+} -returnCodes error -match glob -result {*do not rise*}
+
+test closed-missing "a missing level value fails" -body {
+    inl::closed_levels [dict remove $values sum_release_2]
+} -returnCodes error -match glob -result {*no value named sum_release_2*}
+
+test open-count "an open loop with another number of levels fails" -body {
+    inl::open_levels [dict create levels 2 first_0 0 last_0 1e-7 first_1 0 last_1 1e-7] \
+        [inl::closed_levels $values]
+} -returnCodes error -match glob -result {*another number of levels*}
+
+test errors-known "vcm, mean and release errors of one level" -body {
+    # vcm 1 mV high, mean of sum 2 mV and release 3 mV below vcm, at 1.20 V
+    set row [dict create rail 1.2 f 20 vcm_mean 0.451 vcm_release 0.451 \
+                 sum_mean 0.449 sum_release 0.448]
+    dict map {term value} [inl::level_errors $row] { format %.5f $value }
+} -result {vcm -0.00631 mean 0.00817 release 0.00667}
+
+test errors-below "a rail below V0 fails" -body {
+    inl::level_errors [dict create rail 0.7 f 1 vcm_mean 0.45 vcm_release 0.45 \
+                           sum_mean 0.45 sum_release 0.45]
+} -returnCodes error -match glob -result {*below V0*}
+
+# levels whose frequency carries only a release error at the middle level
+proc bowed {release_error} {
+    set v0 [expr {0.45 * (1.0 + 80.0 / 110.0)}]
+    set rows {}
+    foreach rail {0.9 1.15 1.4} error [list 0 $release_error 0] {
+        set relative [expr {-$error / 0.45}]
+        lappend rows [dict create rail $rail f [expr {($rail - $v0) * (1.0 + $relative)}] \
+                          vcm_mean 0.45 vcm_release 0.45 sum_mean 0.45 \
+                          sum_release [expr {0.45 + $error}]]
+    }
+    return $rows
+}
+
+test budget-release "a release error bows the transfer, and nothing is left" -body {
+    dict map {term value} [inl::budget [bowed -0.0045]] { format %.4f $value }
+} -result {vcm 0.0000 mean 0.0000 release 0.7455 rest 0.0000}
+
+test budget-sign "a release error of the other sign counts alike" -body {
+    format %.4f [dict get [inl::budget [bowed 0.0045]] release]
+} -result 0.7455
+
+test budget-rest "a bow with no error of sum is left in the rest" -body {
+    set rows [bowed 0]
+    lset rows 1 [dict replace [lindex $rows 1] f [expr {[dict get [lindex $rows 1] f] * 1.02}]]
+    format %.4f [dict get [inl::budget $rows] rest]
+} -result 1.4909
 
 test figures-known "closed INL against the rail, open INL against vctrl" -body {
-    set figures [inl::figures {{0.9 0.80 10 8 0} {1.15 0.75 26 16 0} {1.4 0.70 40 40 0}}]
-    dict map {name value} $figures { format %.3f $value }
+    set rows [inl::closed_levels [dict replace $values last_1 [expr {1e-6 + 1e-6 / 26}]]]
+    dict map {name value} [inl::figures $rows {8 16 40}] { format %.3f $value }
 } -result {closed_pct 3.333 open_pct 25.000 f_1v40_mhz 40.000}
 
-test figures-fall "a closed loop that bends down counts as much as one that bends up" -body {
-    format %.3f [dict get [inl::figures {{0.9 0.80 10 8 0} {1.15 0.75 24 16 0} {1.4 0.70 40 40 0}}] closed_pct]
+test figures-fall "a transfer bent down counts as much as one bent up" -body {
+    set rows [inl::closed_levels [dict replace $values last_1 [expr {1e-6 + 1e-6 / 24}]]]
+    format %.3f [dict get [inl::figures $rows {8 16 40}] closed_pct]
 } -result 3.333
+
+test figures-top "a record that does not end at 1.40 V fails" -body {
+    inl::figures [inl::closed_levels [dict replace $values rail_2 1.35]] {8 16 40}
+} -returnCodes error -match glob -result {*not 1.40 V*}
+
+test figures-closed-only "with no open loop only the closed-loop figures are given" -body {
+    dict keys [inl::figures [inl::closed_levels $values] {}]
+} -result {closed_pct f_1v40_mhz}
+
+test figures-open-short "an open loop with a level missing fails" -body {
+    inl::figures [inl::closed_levels $values] {8 16}
+} -returnCodes error -match glob -result {*do not match*}
+
+test stimulus "open levels are spaced by 2.5 slowed periods and 150 ns" -body {
+    set rows [inl::closed_levels $values]
+    set text [inl_bench::open_stimulus $rows]
+    list [regexp -inline {start_1=\S+} $text] [regexp -inline {stop=\S+} $text]
+} -result {start_1=9.0000e-07 stop=1.3875e-06}
+
+test log-time "the analysis time is read from a clean log" -body {
+    inl_bench::check_log "No. of Data Rows : 10\nTotal analysis time (seconds) = 12.5\n" run.log
+} -result 12.5
+
+test log-failed "a failed measure fails the run" -body {
+    inl_bench::check_log " meas tran first when v(ph0)=0.6 rise=1 failed!\nTotal analysis time (seconds) = 1\n" run.log
+} -returnCodes error -match glob -result {*failed!*}
+
+test log-no-time "a log without the analysis time fails" -body {
+    inl_bench::check_log "No. of Data Rows : 10\n" run.log
+} -returnCodes error -match glob -result {*no analysis time*}
 
 cleanupTests

@@ -175,7 +175,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m
 C {lab_pin.sym} 600 720 0 0 {name=l_C1_0 lab=out}
 C {lab_pin.sym} 600 780 0 0 {name=l_C1_1 lab=nz}
 T {Miller cap, sets GBW} 540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 750 0 0 {name=R1 w=1e-6 l=13.3e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 750 0 0 {name=R1 w=1e-6 l=17e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 720 0 0 {name=l_R1_0 lab=nz}
 C {lab_pin.sym} 900 780 0 0 {name=l_R1_1 lab=n1}
-T {nulling resistor, zero near the output pole} 840 800 0 0 0.2 0.2 {}
+T {nulling resistor, 4.4k puts the zero in the
+left half plane past unity gain for lead} 840 800 0 0 0.2 0.2 {}

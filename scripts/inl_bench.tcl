@@ -1,0 +1,107 @@
+# Command bench inl: the closed loop, then the same core open loop at the
+# closed loop's vctrl levels, then the static transfer figures. Arguments
+# name other decks; an open-loop deck of "-" leaves the open loop out.
+
+source [file join [file dirname [info script]] inl.tcl]
+
+namespace eval inl_bench {
+    # the open ring runs up to about 1.8 times slower than the closed loop
+    variable open_slowdown 1.8
+    variable open_settle 150e-9
+}
+
+# A deck from a committed bench, with the corner's header and netlist.
+proc inl_bench::write_deck {source target header netlist root} {
+    set lines [measure::read_raw $source]
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] \n]
+    set file [open $target w]
+    puts $file $title
+    puts $file ".include $header"
+    puts $file ".include $netlist"
+    puts $file [string map [list {$ROOT} $root] $body]
+    close $file
+}
+
+# CPU seconds from an ngspice log; fails on any failed measure or error.
+proc inl_bench::check_log {text name} {
+    foreach pattern {{failed!} {out of interval} {Timestep too small} {Error}} {
+        if {[string first $pattern $text] >= 0} {
+            error "inl: '$pattern' in $name"
+        }
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "inl: $name has no analysis time"
+    }
+    return $seconds
+}
+
+proc inl_bench::simulate {folder deck log} {
+    set status [catch {exec ngspice -b $deck > [file join $folder $log] 2>@1} message]
+    if {$status} { error "inl: ngspice failed on $deck, see $log" }
+    return [inl_bench::check_log [measure::read_text [file join $folder $log]] $log]
+}
+
+# Levels and stop time of the open-loop run, from the closed-loop rows.
+proc inl_bench::open_stimulus {rows} {
+    variable open_slowdown
+    variable open_settle
+    set lines {}
+    set start 300e-9
+    set index 0
+    foreach row $rows {
+        set vctrl [dict get $row vctrl]
+        set f_closed [dict get $row f]
+        lappend lines [format ".param vctrl_%d=%.6f" $index $vctrl]
+        lappend lines [format ".param start_%d=%.4e" $index $start]
+        lappend lines [format ".csparam start_%d=%.4e" $index $start]
+        set open_period [expr {$open_slowdown * 1e-6 / $f_closed}]
+        set start [expr {$start + 2.5 * $open_period + $open_settle}]
+        incr index
+    }
+    lappend lines [format ".csparam stop=%.4e" [expr {$start - $open_settle}]]
+    return [join $lines \n]
+}
+
+proc inl_bench::main {closed_deck open_deck} {
+    global env
+    set root [pwd]
+    set folder $env(SIGNOFF_DIR)
+    inl_bench::write_deck [file join $root $closed_deck] [file join $folder closed.sp] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
+    if {$open_deck ne "-"} {
+        inl_bench::write_deck [file join $root $open_deck] [file join $folder open.sp] \
+            $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
+    }
+
+    cd $folder
+    set closed_cpu [inl_bench::simulate $folder closed.sp closed.log]
+    set closed [measure::read_values inl_closed.txt]
+    set rows [inl::closed_levels $closed]
+    puts [format "cpu_closed_s = %.1f" $closed_cpu]
+    if {$open_deck eq "-"} {
+        inl::report $rows {}
+        return
+    }
+
+    set file [open inl_vctrl.spice w]
+    puts $file [inl_bench::open_stimulus $rows]
+    close $file
+    set open_cpu [inl_bench::simulate $folder open.sp open.log]
+    puts [format "cpu_open_s = %.1f" $open_cpu]
+    inl::report $rows [inl::open_levels [measure::read_values inl_open.txt] $rows]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign [list benches/inl_closed.sp benches/inl_open.sp] closed_deck open_deck
+    if {[llength $argv] == 2} {
+        lassign $argv closed_deck open_deck
+    } elseif {[llength $argv]} {
+        puts stderr "usage: tclsh inl_bench.tcl ?CLOSED_DECK OPEN_DECK|-?"
+        exit 2
+    }
+    if {[catch {inl_bench::main $closed_deck $open_deck} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
