@@ -243,8 +243,8 @@ proc slot_x {info net {which 0}} {
 proc track_y {info net} { return [dict get [dict get $info tracks] $net] }
 
 # ring stage: vco_cell and its phase buffer
-# Every stage is drawn with the NAND enable pins on the en track or on vdda, so stage 0 differs
-# from the others in two via positions only.
+# The NAND enable gates go to the en track in stage 0 and to vdda in the others, so stage 0
+# differs from the others only where those two gates meet a track.
 proc stage_devices {enable} {
     return [list \
         {ptap vssa} \

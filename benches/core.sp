@@ -1,0 +1,64 @@
+hushrail core alone: switched capacitance seen at sum, and ring frequency, at a fixed vctrl
+
+.option method=gear reltol=1e-4 gmin=1e-15 rshunt=1e12
+.csparam half_vdd={vdd/2}
+.csparam v_sum=0.45
+.csparam t_settle=0.1u
+.csparam periods=4
+* The fast corner's ring has its four periods by 0.3 us, and stopping there
+* keeps that corner under two minutes too.
+.csparam t_stop={vdd > 1.25 ? 0.3u : 0.42u}
+
+* supplies, and the reference diode of the bias block
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 2
+cdda vdda 0 200p
+vssa vssa 0 0
+iref vdda nbias 10u
+rref vdda nbias 20meg
+xmref nbias nbias vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_src en 100
+
+* vctrl held 0.42 V below vdda, so the V-to-I has the same gate drive at
+* every corner and the ring runs at 16 to 30 MHz; sum held at vcm, with its
+* current sensed apart
+vctrl vctrl 0 {vdd-0.42}
+vsum sum_src 0 0.45
+vsense sum_src sum 0
+xcore vdda vssa vctrl sum nbias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 core
+
+* flip-flop input and wire on every phase
+cload0 ph0 0 28f
+cload1 ph1 0 28f
+cload2 ph2 0 28f
+cload3 ph3 0 28f
+cload4 ph4 0 28f
+cload5 ph5 0 28f
+cload6 ph6 0 28f
+cload7 ph7 0 28f
+cload8 ph8 0 28f
+cload9 ph9 0 28f
+cload10 ph10 0 28f
+cload11 ph11 0 28f
+cload12 ph12 0 28f
+cload13 ph13 0 28f
+cload14 ph14 0 28f
+
+.control
+set num_threads=1
+save v(ph0) i(vsense)
+tran 1n $&t_stop
+rusage time
+
+* whole ring periods after the core has settled
+meas tran first when v(ph0)=$&half_vdd rise=1 td=$&t_settle
+let rise_last = periods + 1
+meas tran last when v(ph0)=$&half_vdd rise=$&rise_last td=$&t_settle
+meas tran charge integ i(vsense) from=$&first to=$&last
+let freq_mhz = periods / (last - first) / 1e6
+let c1_pf = charge / (periods * v_sum) * 1e12
+echo "freq_mhz = $&freq_mhz"
+echo "c1_pf = $&c1_pf"
+.endc
+.end
