@@ -4,10 +4,10 @@ hushrail core alone: switched capacitance seen at sum, and ring frequency, at a 
 .csparam half_vdd={vdd/2}
 .csparam v_sum=0.45
 .csparam t_settle=0.1u
-.csparam periods=4
-* The fast corner's ring has its four periods by 0.3 us, and stopping there
-* keeps that corner under two minutes too.
-.csparam t_stop={vdd > 1.25 ? 0.3u : 0.42u}
+.csparam periods=3
+* The core settles within two ring periods of the enable. The fast corner has
+* its three periods by 0.22 us, and stopping there keeps it under two minutes.
+.csparam t_stop={vdd > 1.25 ? 0.22u : 0.34u}
 
 * supplies, and the reference diode of the bias block
 vdda vdda_src 0 {vdd}
@@ -21,7 +21,7 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 
 * vctrl held 0.42 V below vdda, so the V-to-I has the same gate drive at
-* every corner and the ring runs at 16 to 30 MHz; sum held at vcm, with its
+* every corner and the ring runs at 19 to 41 MHz; sum held at vcm, with its
 * current sensed apart
 vctrl vctrl 0 {vdd-0.42}
 vsum sum_src 0 0.45

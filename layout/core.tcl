@@ -265,12 +265,36 @@ proc stage_devices {enable} {
 }
 
 set ring_full {vbn vbp en vdda vssa}
+# row height of the tallest device, the V-to-I's 5 um PMOS, shared by every ring-row cell
 set ring_rowtop 5.9
 set stage_above {vbn vbp en in out x nb vp mid1 mid2 ph}
 set stage_zone {ph ph in out out out}
 
 set stage_info [row_cell stage [stage_devices vdda] $stage_above {} $ring_full $ring_rowtop $stage_zone]
 set stage0_info [row_cell stage0 [stage_devices en] $stage_above {} $ring_full $ring_rowtop $stage_zone]
+
+# clock buffers of the feedback units
+# Each sits beside its ring node, so the tap on the ring stays short and the long run to the
+# feedback row is driven. The buffer for ring7 fills the free top-row column above stage 7 and
+# lands on the stage's slots; those for ring2 and ring12 sit in the gap under column 2.
+set clock_devices {
+    {ptap vssa}
+    {n 0.3 0.13 mid1 ckin vssa}
+    {n 0.3 0.13 mid2 mid1 vssa}
+    {n 1 0.13 fbclk mid2 vssa}
+    {gap 0.9}
+    {p 2 0.13 fbclk mid2 vdda}
+    {p 0.6 0.13 mid2 mid1 vdda}
+    {p 0.6 0.13 mid1 ckin vdda}
+    {ntap vdda}
+}
+set clock_above {ckin mid1 mid2 fbclk}
+set clock_info [row_cell clock $clock_devices $clock_above {} {vssa} 3.0 {ckin fbclk vdda vssa}]
+set stage_width [dict get $stage_info width]
+set clock_top_info [row_cell clock_top \
+    [concat $clock_devices [list [list to [expr {$stage_width - 0.9}]]]] $clock_above {} {vssa} 3.0 {} \
+    [list [list ckin [slot_x $stage_info in]] [list fbclk [slot_x $stage_info out 1]] \
+        [list vdda [slot_x $stage_info out 2]]]]
 
 # V-to-I
 # The 20 um floor device and the 4 um mirror lie along the row, which sets the cell's width.
@@ -297,13 +321,10 @@ set bias_devices {
 set bias_above {vbn vbp en vctrl ibias sn1 sn2 sp enb pf sf}
 set bias_info [row_cell vi $bias_devices $bias_above {} $ring_full $ring_rowtop {vctrl ibias}]
 
-# feedback unit: clock buffer and non-overlapping clock generator
+# feedback unit: non-overlapping clock generator
 # The 2-finger drivers are drawn as two single-finger devices side by side.
 set unit_devices {
     {ptap vssa}
-    {n 0.3 0.13 mid1 ckin vssa}
-    {n 0.3 0.13 mid2 mid1 vssa}
-    {n 1 0.13 fbclk mid2 vssa}
     {n 0.5 0.13 ckb fbclk vssa}
     {n 0.5 0.13 ck ckb vssa}
     {n 1 0.13 y1 ck g1x1}
@@ -325,9 +346,6 @@ set unit_devices {
     {ptap vssa}
     {gap 0.9}
     {ntap vdda}
-    {p 0.6 0.13 mid1 ckin vdda}
-    {p 0.6 0.13 mid2 mid1 vdda}
-    {p 2 0.13 fbclk mid2 vdda}
     {p 1 0.13 ckb fbclk vdda}
     {p 1 0.13 ck ckb vdda}
     {p 1 0.13 y1 ck vdda}
@@ -349,12 +367,14 @@ set unit_devices {
     {p 1 1.2 q2 d2 vdda}
     {ntap vdda}
 }
-set unit_above {en ckin mid1 mid2 fbclk ckb ck y1 g1x1 g1x2 q2 phi1 phi1b d1 q1 y2 g2x1 g2x2 phi2 phi2b d2}
+set unit_above {en fbclk ckb ck y1 g1x1 g1x2 q2 phi1 phi1b d1 q1 y2 g2x1 g2x2 phi2 phi2b d2}
 set unit_info [row_cell feedback $unit_devices $unit_above {-} {en vdda vssa} 3.0 \
-    {ckin phi1 phi1b phi2 phi2b}]
+    {fbclk phi1 phi1b phi2 phi2b}]
 
 # switches of the three units, under their capacitors
 # Each unit's devices are spread over two capacitor pitches, so topa and topb drop straight down.
+# The bottom plates stand 0.3 um apart and join through a strip above them. Abutted plates
+# would bring the top plates within the 1.64 um TopMetal1 space (TM1.b).
 set cap_pitch [expr {$cap_w + 1.5}]
 set switch_devices {}
 set switch_above {}
@@ -464,6 +484,17 @@ foreach i {0 2} {
     via via3 $x $vssa_y
 }
 
+# Three-point route: a metal4 leg from a track to a metal5 level, along it, and a leg to the other track.
+proc route {net x1 y1 level x2 y2} {
+    via via3 $x1 $y1
+    leg $net $x1 $y1 $level
+    via via4 $x1 $level
+    level $net $level $x1 $x2
+    via via4 $x2 $level
+    leg $net $x2 $level $y2
+    via via3 $x2 $y2
+}
+
 # ring nodes
 # Every node leaves its stage at the same slot and enters the next at the same slot, so the
 # nodes within a row have equal length; the two nodes at the fold run one row height more.
@@ -507,23 +538,68 @@ for {set k 0} {$k < 15} {incr k} {
     label_at ph$k m4 $x [expr {$top_y + 0.05}]
 }
 
+# clock buffers: ring7 above stage 7, ring2 and ring12 under column 2
+place clock_top clock1 $clock_top_info $column_x(7) $row_y(top)
+set clock_width [dict get $clock_info width]
+set clock_y [expr {$row_y(feedback) + [lindex [dict get $unit_info bbox] 3] + 0.8 \
+    - [lindex [dict get $clock_info bbox] 1]}]
+# clear of the taps that come down at the column's last slots
+set clock_x(2) [expr {$column_x(2) + $stage_width - $clock_width - 2.5}]
+set clock_x(0) [expr {$clock_x(2) - $clock_width}]
+foreach k {0 2} stage {2 12} which {1 2} {
+    place clock clock$k $clock_info $clock_x($k) $clock_y
+    lassign [stage_point $stage out $which] x1 y1
+    set x2 [expr {$clock_x($k) + [slot_x $clock_info ckin]}]
+    set y2 [expr {$clock_y + [track_y $clock_info ckin]}]
+    route ring$stage $x1 $y1 [expr {$row_y(bottom) - 2.0 - $k * $level_pitch / 2}] $x2 $y2
+    set clock_out($k) [list [expr {$clock_x($k) + [slot_x $clock_info fbclk]}] \
+        [expr {$clock_y + [track_y $clock_info fbclk]}]]
+    # supplies from the rails of the rows above and below
+    set x [expr {$clock_x($k) + [slot_x $clock_info vdda]}]
+    set y1 [expr {$clock_y + [track_y $clock_info vdda]}]
+    set y2 [expr {$row_y(feedback) + [track_y $unit_info vdda]}]
+    via via3 $x $y1
+    leg vdda $x $y1 $y2
+    via via3 $x $y2
+    set x [expr {$clock_x($k) + [slot_x $clock_info vssa]}]
+    set y1 [expr {$clock_y + [track_y $clock_info vssa]}]
+    set y2 [expr {$row_y(bottom) + [track_y $stage_info vssa]}]
+    via via3 $x $y1
+    leg vssa $x $y1 $y2
+    via via3 $x $y2
+}
+
+# The ring7 buffer takes its input from the fold leg of ring7, which passes its column.
+set x1 [expr {$column_x(7) + [slot_x $clock_top_info ckin]}]
+set y1 [expr {$row_y(top) + [track_y $clock_top_info ckin]}]
+set x2 [expr {$column_x(7) + [slot_x $stage_info out 0]}]
+set level [expr {$row_y(top) + 5.3}]
+via via3 $x1 $y1
+leg ring7 $x1 $y1 $level
+via via4 $x1 $level
+level ring7 $level $x1 $x2
+via via4 $x2 $level
+set clock_out(1) [list [expr {$column_x(7) + [slot_x $clock_top_info fbclk]}] \
+    [expr {$row_y(top) + [track_y $clock_top_info fbclk]}]]
+# its vdda from the top row's rail, carried over the free column
+set x [expr {$column_x(7) + [slot_x $clock_top_info vdda]}]
+set y1 [expr {$row_y(top) + [track_y $clock_top_info vdda]}]
+set y2 [expr {$row_y(top) + [track_y $stage_info vdda]}]
+rect m3 [expr {$column_x(7) - 0.1}] [expr {$y2 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+via via3 $x $y1
+leg vdda $x $y1 $y2
+via via3 $x $y2
+
 # feedback clocks and phases on metal5 levels over the feedback row
 proc feedback_level {i} {
     global row_y level_pitch
     return [expr {$row_y(feedback) + 4.0 + $i * $level_pitch}]
 }
-foreach k {0 1 2} stage {2 7 12} {
-    lassign [stage_point $stage out [expr {$stage_row($stage) eq "bottom" ? 1 : 2}]] x1 y1
-    set x2 [expr {$unit_x($k) + [slot_x $unit_info ckin]}]
-    set y2 [expr {$row_y(feedback) + [track_y $unit_info ckin]}]
-    set level [feedback_level $k]
-    via via3 $x1 $y1
-    leg ring$stage $x1 $y1 $level
-    via via4 $x1 $level
-    level ring$stage $level $x1 $x2
-    via via4 $x2 $level
-    leg ring$stage $x2 $level $y2
-    via via3 $x2 $y2
+foreach k {0 1 2} {
+    lassign $clock_out($k) x1 y1
+    set x2 [expr {$unit_x($k) + [slot_x $unit_info fbclk]}]
+    set y2 [expr {$row_y(feedback) + [track_y $unit_info fbclk]}]
+    route fb_clk$k $x1 $y1 [feedback_level $k] $x2 $y2
 }
 set i 3
 foreach k {0 1 2} {
