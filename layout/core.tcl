@@ -410,7 +410,6 @@ load core
 set left 4.5
 set spine [dict create vssa 0.6 vdda 1.5 en 2.3 vbn 3.0 vbp 3.7]
 set unit_width [dict get $unit_info width]
-set stage_width [dict get $stage_info width]
 set bias_width [dict get $bias_info width]
 
 # feedback row: three units, then the switches
@@ -440,6 +439,7 @@ foreach i {0 1 2 3 4 5 6 7} {
     rect m6 [expr {$x - 0.82}] [expr {$via_y - 0.63}] [expr {$x + 0.82}] [expr {$cap_y - 3.0}]
     via via5 $x $via_y 0.31
     if {$i == 0 || $i == 7} {
+        # dummy: top plate tied to the bottom plate
         rect m5 [expr {$x - 0.31}] $via_y [expr {$x + 0.31}] [expr {$cap_y - $plate + 0.1}]
         continue
     }
