@@ -7,11 +7,12 @@ LEAVES      := bias ota vco_cell vco_bias phase_buffer nopg fc_switch
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := rtl/phase_counter.sv
 BANK        := build/cosim/phase_counter_bank.vvp
+BANK_QUICK  := build/cosim/phase_counter_bank_quick.vvp
 LOGGER      := build/cosim/edge_logger.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim test check stair plots clean
+.PHONY: all netlist cosim test check stair stair-offsets plots clean
 
 all: netlist cosim
 
@@ -24,11 +25,17 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-cosim: $(BANK) $(LOGGER)
+cosim: $(BANK) $(BANK_QUICK) $(LOGGER)
 
 $(BANK): $(RTL) benches/cosim/phase_counter_bank.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
+
+# The staircase and collapse benches qualify their copies after one window
+# to cut the wait before the first step. The RTL keeps its eight windows.
+$(BANK_QUICK): $(RTL) benches/cosim/phase_counter_bank.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -P phase_counter_bank.QUALIFY_WINDOWS=1 -o $@ $^
 
 test:
 	tclsh tests/all.tcl
@@ -39,6 +46,17 @@ check: all test
 stair: all
 	signoff sim $(CONFIG) stair --corner tt
 	tclsh scripts/stair_report.tcl build/signoff/hushrail.sim.stair/spec/stair/tt
+
+# The staircase at ss_hot with its steps moved through one clock in eight
+# offsets, two runs at a time because the cores are shared.
+OFFSETS := 0 1.25 2.5 3.75 5 6.25 7.5 8.75
+stair-offsets: all
+	@mkdir -p build/stair_offsets
+	status=0; printf '%s\n' $(OFFSETS) | xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) stair \
+	  --corner ss_hot --at step_offset={}n --out build/stair_offsets/offset_{}ns \
+	  > build/stair_offsets/offset_{}ns.log 2>&1' || status=1; \
+	tclsh scripts/stair_report.tcl -offsets $(OFFSETS:%=build/stair_offsets/offset_%ns/spec/stair/ss_hot*) \
+	  && exit $$status
 
 clean:
 	rm -rf build spec

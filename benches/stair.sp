@@ -8,11 +8,18 @@ hushrail staircase: transistor monitor and 32 phase counters
 * copy has its own window placement. Edge n rises at 15 ns + n*10 ns. Copy 0
 * takes its window boundaries at input-sample edges 2 + 32*m, so the steps sit
 * 1 ns after such an edge and each 48-clock level holds one whole window of
-* copy 0 or of copy 16. All 32 copies are qualified before the first step.
-.csparam step_edge=322
+* copy 0 or of copy 16. The bank is built to qualify after one window, so
+* copy 31 gives its first valid flag on edge 99 and every copy is qualified
+* before the first step; the loop has settled at 1.10 V long before it.
+* The edge-count figures start at settle_edge, two windows before the first
+* step and 0.65 us after the enable, when the wake-up is over. step_offset
+* moves every step later within its clock.
+.csparam step_edge=130
 .csparam level_clocks=48
-.param step_edge=322 level_clocks=48
-.param t_step1={15n + step_edge*10n + 1n}
+.csparam settle_edge={step_edge - 64}
+.param step_edge=130 level_clocks=48 step_offset=0
+.csparam step_offset={step_offset}
+.param t_step1={15n + step_edge*10n + 1n + step_offset}
 .param t_step2={t_step1 + level_clocks*10n}
 .param t_step3={t_step2 + level_clocks*10n}
 .param t_step4={t_step3 + level_clocks*10n}
@@ -65,15 +72,18 @@ vrst rst 0 pwl(0 0 22n 0 22.05n {vdd})
 adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
-.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
+.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank_quick.vvp"] delay=10p
 
 .control
 set num_threads=1
 save v(vrail) v(xdut.vctrl) v(xdut.sum)
 tran 1n $&t_stop
+rusage time
 echo "step_edge $&step_edge" > stair_steps.txt
 echo "level_clocks $&level_clocks" >> stair_steps.txt
 echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt
+echo "settle_edge $&settle_edge" >> stair_steps.txt
+echo "step_offset $&step_offset" >> stair_steps.txt
 
 * waveform for the datasheet, on the 1 ns grid
 linearize v(vrail) v(xdut.vctrl) v(xdut.sum)
