@@ -12,7 +12,7 @@ LOGGER      := build/cosim/edge_logger.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim test check stair stair-offsets plots clean
+.PHONY: all netlist cosim test check stair stair-offsets collapse plots clean
 
 all: netlist cosim
 
@@ -57,6 +57,15 @@ stair-offsets: all
 	  > build/stair_offsets/offset_{}ns.log 2>&1' || status=1; \
 	tclsh scripts/stair_report.tcl -offsets $(OFFSETS:%=build/stair_offsets/offset_%ns/spec/stair/ss_hot*) \
 	  && exit $$status
+
+# The rail collapse at ss_hot and ff_cold, from its own configuration
+# because every bench of signoff/hushrail.toml runs in CI.
+COLLAPSE_CORNERS := ss_hot ff_cold
+collapse: all layout
+	@mkdir -p build/collapse
+	status=0; printf '%s\n' $(COLLAPSE_CORNERS) | xargs -P 2 -I{} sh -c 'signoff sim benches/runs.toml \
+	  collapse --corner {} --out build/collapse/{} > build/collapse/{}.log 2>&1' || status=1; \
+	for corner in $(COLLAPSE_CORNERS); do tail -n 20 build/collapse/$$corner.log; done; exit $$status
 
 clean:
 	rm -rf build spec
