@@ -4,8 +4,9 @@ hushrail static transfer: closed loop over seven rail levels
 .include $ROOT/spice/hushrail.spice
 
 * Each level is timed over one whole period of ph0, which holds six packets.
-* It is read after at least four periods of its own at the slowest corner,
-* where the loop has closed to 1e-4 of its step. A packet counts as released when phi2 of
+* It is read after three periods of its own at the slowest corner, where the
+* loop has closed to under 1e-3 of its step, 0.02 % of span. The first level
+* waits 0.95 us after the enable, as the loop wakes from vctrl parked high. A packet counts as released when phi2 of
 * the middle unit falls through 90 % of vdda, before its switch opens.
 * The operating point of the disabled monitor at ss_cold converges only with
 * a shunt of 1 TOhm on every node (1 pA/V, far below any current of interest).
@@ -29,9 +30,9 @@ ccm vcm 0 100p
 * enable at 0.3 us, rail levels
 ven en_src 0 pwl(0 0 0.3u 0 0.3001u {vdd})
 ren en_src en 100
-vrail_src rail_src 0 pwl(0 0.90 1.500u 0.90 1.501u 1.00 2.100u 1.00 2.101u 1.10
-+ 2.550u 1.10 2.551u 1.15 2.930u 1.15 2.931u 1.20 3.270u 1.20 3.271u 1.30
-+ 3.570u 1.30 3.571u 1.40)
+vrail_src rail_src 0 pwl(0 0.90 1.670u 0.90 1.671u 1.00 2.250u 1.00 2.251u 1.10
++ 2.670u 1.10 2.671u 1.15 3.025u 1.15 3.026u 1.20 3.345u 1.20 3.346u 1.30
++ 3.595u 1.30 3.596u 1.40)
 rrail rail_src vrail 100
 
 xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
@@ -56,18 +57,18 @@ cload14 ph14 0 28f
 .control
 set num_threads=1
 save v(ph0) v(vcm) v(xdut.sum) v(xdut.vctrl) v(xdut.xcore.phi2_1)
-tran 1n 3.82u
+tran 1n 3.805u
 rusage time
 
 * level start times, in us after which each level is read
 let starts = vector(7)
-let starts[0] = 1.1u
-let starts[1] = 1.9u
-let starts[2] = 2.4u
-let starts[3] = 2.8u
-let starts[4] = 3.15u
-let starts[5] = 3.47u
-let starts[6] = 3.74u
+let starts[0] = 1.25u
+let starts[1] = 2.01u
+let starts[2] = 2.50u
+let starts[3] = 2.88u
+let starts[4] = 3.215u
+let starts[5] = 3.495u
+let starts[6] = 3.72u
 echo "levels = 7" > inl_closed.txt
 let index = 0
 foreach rail 0.90 1.00 1.10 1.15 1.20 1.30 1.40

@@ -1,9 +1,10 @@
 hushrail static transfer: the same core open loop at the closed loop's vctrl levels
 
 * inl_vctrl.spice, written from the closed-loop run, sets vctrl_0 to vctrl_6,
-* start_0 to start_6 (when each level is read, 150 ns after its step) and stop.
+* start_0 to start_6 (when each level is read, 100 ns after its step) and stop.
 .include inl_vctrl.spice
-.option reltol=1e-4 rshunt=1e12
+* The open-loop INL is some 16 % of span, so reltol = 1e-3 resolves it.
+.option reltol=1e-3 rshunt=1e12
 .csparam half_vdd={vdd/2}
 
 * supplies and references
@@ -19,10 +20,10 @@ xbias vdda vssa ibias en nbias pbias bias
 
 * vctrl held at each level from a source with 1 kOhm, as the OTA output
 * would drive it, and sum held at vcm through the switches' own path
-vctrl_src vctrl_src 0 pwl(0 {vctrl_0} {start_1-150n} {vctrl_0} {start_1-149n} {vctrl_1}
-+ {start_2-150n} {vctrl_1} {start_2-149n} {vctrl_2} {start_3-150n} {vctrl_2} {start_3-149n} {vctrl_3}
-+ {start_4-150n} {vctrl_3} {start_4-149n} {vctrl_4} {start_5-150n} {vctrl_4} {start_5-149n} {vctrl_5}
-+ {start_6-150n} {vctrl_5} {start_6-149n} {vctrl_6})
+vctrl_src vctrl_src 0 pwl(0 {vctrl_0} {start_1-100n} {vctrl_0} {start_1-99n} {vctrl_1}
++ {start_2-100n} {vctrl_1} {start_2-99n} {vctrl_2} {start_3-100n} {vctrl_2} {start_3-99n} {vctrl_3}
++ {start_4-100n} {vctrl_3} {start_4-99n} {vctrl_4} {start_5-100n} {vctrl_4} {start_5-99n} {vctrl_5}
++ {start_6-100n} {vctrl_5} {start_6-99n} {vctrl_6})
 rvctrl vctrl_src vctrl 1k
 cvctrl vctrl 0 1p
 vsum sum_src 0 0.45

@@ -21,9 +21,9 @@ vrail rail 0 1.15
 xra rail sum vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrb sum vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
 * one C1 unit of each of the three feedback units is on sum at any time
-xc1a sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
-xc1b sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
-xc1c sum vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1a sum vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
+xc1b sum vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
+xc1c sum vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
 csum sum 0 60f
 
 * C2 closes the loop from the test node
@@ -35,9 +35,9 @@ cwire out 0 20f
 xc2r out sumr cap_cmim w=35.1e-6 l=35.1e-6 m=1
 xrar rail sumr vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrbr sumr vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1
-xc1ar sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
-xc1br sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
-xc1cr sumr vssa cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xc1ar sumr vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
+xc1br sumr vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
+xc1cr sumr vssa cap_cmim w=7.25e-6 l=7.25e-6 m=1
 csumr sumr 0 {60f+cin}
 .param cin=50f
 

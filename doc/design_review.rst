@@ -141,3 +141,184 @@ was eased.
 The headroom of the PMOS input pair at Vcm = 0.45 V and of the sum switches
 at ss, 1.08 V and -40 C was not shown as a fault for lack of threshold data;
 ss_cold is a CI corner, so every transistor run there covers it.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as at a design review: its netlists, the
+figures of a whole sign-off run on a clean clone, and the waveforms of the
+staircase and of a run at ss_cold with the rail at 1.40 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The INL bench measured a settling tail. vcm, fed through 10 kOhm and
+       100 pF, was still 0.27 to 2.08 mV high at the first level and decayed
+       through the ascending levels, worth up to 0.30 % of span at ff_cold.
+     - serious
+     - vcm comes through 1 kOhm and 100 pF in every bench, which the
+       datasheet states as the source vcm needs, and every level is read
+       after the loop has settled; a level at 1.15 V is added.
+     - inl bench prints ``inl.vcm_error_mv_N`` at every level and
+       ``inl.vcm_error_max_mv``.
+   * - 15
+     - OTA ramp error. The sum error at packet release moved by 3.0 to
+       4.3 mV over the range, within 15 % of f C1 Vcm / (C2 2 pi UGF), a
+       quadratic bow of 0.17 to 0.24 %.
+     - serious
+     - The nulling resistor moves the OTA's zero into the left half plane
+       (8 to 13 % more loop bandwidth at 64 degrees or more), and C2 grows
+       to 1.85 pF, as far as g at 105 C allows.
+     - inl bench prints the split of the INL by mechanism
+       (``inl.budget_*_pct``); the budget table is in the INL budget
+       document.
+   * - 16
+     - Packet transient. A packet of C1/2 pulled sum down by 120 to 200 mV
+       and left unsettled at ss_cold and 1.40 V, and vctrl swung 0.43 to
+       0.72 V within a half period.
+     - serious
+     - C1 is split into three units on ring nodes five stages apart, so a
+       packet of C1/6 leaves every five ring edges; reviewed below
+       (findings 34 to 38).
+     - inl bench, release error per level (``inl.sum_release_error_mv_N``).
+   * - 17
+     - Counter headroom unknown: a phase that toggles twice between samples
+       reads as none, so the toggle count cannot show aliasing.
+     - serious
+     - The staircase bank counts every phase edge between clocks from the
+       phases themselves.
+     - stair bench rows ``stair.max_edges`` (at most 14) and
+       ``stair.lost_edges`` (0), and ``stair.min_edge_ps`` printed.
+   * - 18
+     - Range margin of 1.6 %: 44.30 MHz at 1.40 V at ff_cold against 45.
+     - minor
+     - C1 grows by 4.4 %.
+     - inl bench, ``inl.f_1v40_mhz`` against 43.6 MHz at every corner and
+       at the crossings with bcs passives.
+   * - 19
+     - Sign-off cost. 191 CPU-minutes for half the specification.
+     - serious
+     - The open ring runs apart from the closed loop at its measured vctrl,
+       each level is read over one whole period after three of its own, the
+       staircase copies qualify after one window, and the wake-up run
+       starts 0.3 us before the enable.
+     - .ci/run prints its total CPU time; the README lists each run's.
+   * - 20
+     - The INL bench's operating point at ss_cold converged only by
+       ngspice's transient fallback.
+     - minor
+     - A 1 TOhm shunt on every node (``rshunt``) in the benches that start
+       disabled; the supply ramp is gone.
+     - inl, stair and wake benches at ss_cold.
+   * - 21
+     - Power was taken with the rail at 1.2 V, where the ring draws less
+       than at 1.40 V.
+     - minor
+     - The wake bench steps the rail to 1.40 V after the wake-up and takes
+       the power there.
+     - wake bench, ``wake.power_uw``.
+   * - 22
+     - Leaf schematics are device grids with labels on every pin.
+     - minor
+     - Not done yet: the redrawn leaves stand in the pending list.
+     - none yet
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+   * - 23
+     - CPU caps of the drawn core, the model and the flow exceeded 180
+       CPU-minutes.
+     - serious
+     - 140 CPU-minutes for this step's work, at most 40 more for the model,
+       logic and flow; .ci/run prints its total.
+   * - 24
+     - A toggle limit of 13 cannot hold at ff_cold, and a toggle count cannot
+       show aliasing.
+     - serious
+     - Edges counted from the phases: at most 14 a clock, none lost.
+   * - 25
+     - A smaller C1/C2 lowers g, and HD2 grows as 1/g.
+     - serious
+     - g at 105 C held at 1.14 or more; C2 is 1.85 pF for g = 1.18.
+   * - 26
+     - INL at the crossings of ss devices with bcs passives is the worst
+       case of the ramp error.
+     - serious
+     - inl and stair benches run at both crossings (``make crossings``).
+   * - 27
+     - The collapse run as first written could not decide.
+     - minor
+     - 32 copies, worst placement, windows from 32 clocks after the return,
+       at ss_hot and ff_cold (``make collapse``).
+   * - 28 to 33
+     - Model, ripple record and logic bench details.
+     - minor
+     - Carried to the model and logic work, not built yet.
+
+Review of the three feedback units
+----------------------------------
+
+The change to three feedback units was reviewed by one reader who had only
+the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - Settling time drops from half a period to a sixth, less the
+       non-overlap. At ss_hot and 1.40 V about 5 ns remain, and a residue of
+       2 to 3 mV at release costs up to 0.4 % of INL if sum overshoots.
+     - serious
+     - The non-overlap is kept short (nopg delay devices at L = 0.5 um) and
+       the phase lines short in the layout, and the release error is watched
+       per level.
+     - inl bench, ``inl.sum_release_error_mv_N`` and
+       ``inl.budget_release_pct`` at every corner.
+   * - 35
+     - The longest run grows with a seventh level and three times the
+       switching events.
+     - serious
+     - Levels sized by the loop's own settling and the open ring in its own
+       deck.
+     - README run times.
+   * - 36
+     - The staircase budget was not recomputed for the 4.4 % larger C1:
+       48.9 counts at ss_hot with the old sampling term.
+     - minor
+     - The sampling term shrinks with a packet every five edges; the smallest
+       rise is measured.
+     - stair bench at ss_hot; ``make stair-offsets``.
+   * - 37
+     - Power of two more nopgs is not budgeted: about 15 to 38 uW more.
+     - serious
+     - Measured at a 1.40 V rail.
+     - wake bench, ``wake.power_uw``.
+   * - 38
+     - The offset bench clocked the switched capacitor from one clock, and
+       the stair threshold and the design table used the old line.
+     - minor
+     - The offset bench drives three clocks a third of a period apart; the
+       threshold and the line follow the new C1.
+     - offset and stair benches.

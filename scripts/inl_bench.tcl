@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] inl.tcl]
 namespace eval inl_bench {
     # the open ring runs up to about 1.8 times slower than the closed loop
     variable open_slowdown 1.8
-    variable open_settle 150e-9
+    variable open_settle 100e-9
 }
 
 # A deck from a committed bench, with the corner's header and netlist.
@@ -47,7 +47,7 @@ proc inl_bench::open_stimulus {rows} {
     variable open_slowdown
     variable open_settle
     set lines {}
-    set start 300e-9
+    set start 250e-9
     set index 0
     foreach row $rows {
         set vctrl [dict get $row vctrl]
@@ -56,7 +56,7 @@ proc inl_bench::open_stimulus {rows} {
         lappend lines [format ".param start_%d=%.4e" $index $start]
         lappend lines [format ".csparam start_%d=%.4e" $index $start]
         set open_period [expr {$open_slowdown * 1e-6 / $f_closed}]
-        set start [expr {$start + 2.5 * $open_period + $open_settle}]
+        set start [expr {$start + 2.1 * $open_period + $open_settle}]
         incr index
     }
     lappend lines [format ".csparam stop=%.4e" [expr {$start - $open_settle}]]

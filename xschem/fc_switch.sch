@@ -11,10 +11,11 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=phi1}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=phi1b}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=phi2}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=phi2b}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=topa}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vssa}
-T {7.5u square for 85.6 fF, one sixth of C1,
+T {7.25u square, 80 fF, with 5.7 fF of drawn
+top-plate wiring one sixth of C1 (0.514 pF),
 bottom plate on vssa keeps its
 parasitic off the switched node} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MSa l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -47,10 +48,11 @@ C {lab_pin.sym} 1280 0 0 1 {name=l14 lab=vssa}
 T {half-size dummy on the complement
 soaks up the sum side switch
 charge at release} 1200 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C1b model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C1b model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l15 lab=topb}
 C {lab_pin.sym} 1680 30 0 1 {name=l16 lab=vssa}
-T {7.5u square for 85.6 fF, one sixth of C1,
+T {7.25u square, 80 fF, with 5.7 fF of drawn
+top-plate wiring one sixth of C1 (0.514 pF),
 bottom plate on vssa keeps its
 parasitic off the switched node} 1620 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSb l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
