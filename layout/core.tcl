@@ -1,8 +1,8 @@
 # Layout of the core: V-to-I, folded 15-stage ring, phase buffers, three feedback units and C1
 
 # sizes
-set cap_w 7.5
-set cap_l 7.5
+set cap_w 7.25
+set cap_l 7.25
 set track_pitch 0.46
 set slot_pitch 0.7
 set level_pitch 0.6
@@ -333,16 +333,16 @@ set unit_devices {
     {n 1 0.13 phi1 y1 vssa}
     {n 1 0.13 phi1 y1 vssa}
     {n 1 0.13 phi1b phi1 vssa}
-    {n 0.5 1.2 d1 phi1b vssa}
-    {n 0.5 1.2 q1 d1 vssa}
+    {n 0.5 0.5 d1 phi1b vssa}
+    {n 0.5 0.5 q1 d1 vssa}
     {n 1 0.13 y2 ckb g2x1}
     {n 1 0.13 g2x1 en g2x2}
     {n 1 0.13 g2x2 q1 vssa}
     {n 1 0.13 phi2 y2 vssa}
     {n 1 0.13 phi2 y2 vssa}
     {n 1 0.13 phi2b phi2 vssa}
-    {n 0.5 1.2 d2 phi2b vssa}
-    {n 0.5 1.2 q2 d2 vssa}
+    {n 0.5 0.5 d2 phi2b vssa}
+    {n 0.5 0.5 q2 d2 vssa}
     {ptap vssa}
     {gap 0.9}
     {ntap vdda}
@@ -354,8 +354,8 @@ set unit_devices {
     {p 2 0.13 phi1 y1 vdda}
     {p 2 0.13 phi1 y1 vdda}
     {p 2 0.13 phi1b phi1 vdda}
-    {p 1 1.2 d1 phi1b vdda}
-    {p 1 1.2 q1 d1 vdda}
+    {p 1 0.5 d1 phi1b vdda}
+    {p 1 0.5 q1 d1 vdda}
     {ntap vdda}
     {p 1 0.13 y2 ckb vdda}
     {p 1 0.13 y2 en vdda}
@@ -363,8 +363,8 @@ set unit_devices {
     {p 2 0.13 phi2 y2 vdda}
     {p 2 0.13 phi2 y2 vdda}
     {p 2 0.13 phi2b phi2 vdda}
-    {p 1 1.2 d2 phi2b vdda}
-    {p 1 1.2 q2 d2 vdda}
+    {p 1 0.5 d2 phi2b vdda}
+    {p 1 0.5 q2 d2 vdda}
     {ntap vdda}
 }
 set unit_above {en fbclk ckb ck y1 g1x1 g1x2 q2 phi1 phi1b d1 q1 y2 g2x1 g2x2 phi2 phi2b d2}
