@@ -94,3 +94,36 @@ build/layout/core.gds: layout/core.tcl
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/plots/core_layout.png
+
+# Shortest benches at the crossings of the specification's ranges, then the
+# static transfer and the staircase where ss devices meet bcs passives, from
+# their own configuration because every bench of signoff/ runs in CI. The
+# cores are shared, so at most two simulations run at once.
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
+CROSSING_SHORT   := ota offset $(if $(wildcard benches/core.sp),core)
+CROSSING_LONG    := inl:ss_bcs_cold inl:ss_bcs_hot stair:ss_bcs_cold stair:ss_bcs_hot
+
+.PHONY: crossings inl-dense
+crossings: all layout
+	@mkdir -p build/crossings
+	status=0; signoff sim $(CROSSINGS) $(CROSSING_SHORT) --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/short > build/crossings/short.log 2>&1 || status=1; \
+	printf '%s\n' $(subst :, ,$(CROSSING_LONG)) | xargs -P 2 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 \
+	  --corner $$1 -j 1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1' || status=1; \
+	grep -h '^row ' build/crossings/short.log $(foreach run,$(subst :,_,$(CROSSING_LONG)),build/crossings/$(run).log); \
+	exit $$status
+
+# The closed loop at eleven levels, beside the sign-off bench at the same
+# corners on the same tree.
+DENSE_CORNERS := tt ff_cold
+inl-dense: all layout
+	@mkdir -p build/inl_dense
+	status=0; for corner in $(DENSE_CORNERS); do \
+	  echo "$(CROSSINGS) inl_dense $$corner"; echo "$(CONFIG) inl $$corner"; \
+	done | xargs -P 2 -n 3 sh -c 'signoff sim $$0 $$1 --corner $$2 -j 1 --out build/inl_dense/$$1_$$2 \
+	  > build/inl_dense/$$1_$$2.log 2>&1' || status=1; \
+	for corner in $(DENSE_CORNERS); do for bench in inl_dense inl; do \
+	  line=$$(grep -h "^$$bench $$corner:" build/inl_dense/$${bench}_$$corner.log); \
+	  echo $$corner $$bench $$(echo "$$line" | grep -o 'closed_pct=[^,]*\|f_1v40_mhz=[^,]*'); \
+	done; done; exit $$status
