@@ -50,7 +50,7 @@ stair: all
 # The staircase at ss_hot with its steps moved through one clock in eight
 # offsets, two runs at a time because the cores are shared.
 OFFSETS := 0 1.25 2.5 3.75 5 6.25 7.5 8.75
-stair-offsets: all
+stair-offsets: all layout
 	@mkdir -p build/stair_offsets
 	status=0; printf '%s\n' $(OFFSETS) | xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) stair \
 	  --corner ss_hot --at step_offset={}n --out build/stair_offsets/offset_{}ns \
