@@ -12,9 +12,9 @@ LOGGER      := build/cosim/edge_logger.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim test check stair stair-offsets collapse plots clean
+.PHONY: all netlist cosim lvs-netlist layout test check stair stair-offsets collapse plots clean
 
-all: netlist cosim
+all: netlist cosim lvs-netlist layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,14 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# The core's LVS netlist is its SPICE level without the estimated wire loads,
+# which the extraction replaces.
+lvs-netlist: build/lvs/core.spice
+
+build/lvs/core.spice: spice/core.spice
+	@mkdir -p build/lvs
+	grep -v '^cw_' $< > $@
 
 cosim: $(BANK) $(BANK_QUICK) $(LOGGER)
 

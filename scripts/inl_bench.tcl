@@ -5,8 +5,8 @@
 source [file join [file dirname [info script]] inl.tcl]
 
 namespace eval inl_bench {
-    # the open ring runs up to about 1.8 times slower than the closed loop
-    variable open_slowdown 1.8
+    # the open ring at the closed loop's mean vctrl runs a few % slower
+    variable open_slowdown 1.2
     variable open_settle 100e-9
 }
 

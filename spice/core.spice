@@ -55,4 +55,41 @@ xclock_buffer2 vdda vssa ring12 fb_clk2 phase_buffer
 xnopg2 vdda vssa fb_clk2 en phi1_2 phi1b_2 phi2_2 phi2b_2 nopg
 xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 fc_switch
 
+* estimated wire loads
+* What a compact core layout should reach: the first drawn core measured
+* about three times these (ring nodes 33 fF, phase lines 60 to 97 fF). The
+* LVS netlist is this file without the cw_ lines (make lvs-netlist).
+cw_ring0 ring0 vssa 10f
+cw_ring1 ring1 vssa 10f
+cw_ring2 ring2 vssa 10f
+cw_ring3 ring3 vssa 10f
+cw_ring4 ring4 vssa 10f
+cw_ring5 ring5 vssa 10f
+cw_ring6 ring6 vssa 10f
+cw_ring7 ring7 vssa 10f
+cw_ring8 ring8 vssa 10f
+cw_ring9 ring9 vssa 10f
+cw_ring10 ring10 vssa 10f
+cw_ring11 ring11 vssa 10f
+cw_ring12 ring12 vssa 10f
+cw_ring13 ring13 vssa 10f
+cw_ring14 ring14 vssa 10f
+cw_fb_clk0 fb_clk0 vssa 15f
+cw_phi1_0 phi1_0 vssa 30f
+cw_phi1b_0 phi1b_0 vssa 30f
+cw_phi2_0 phi2_0 vssa 30f
+cw_phi2b_0 phi2b_0 vssa 30f
+cw_fb_clk1 fb_clk1 vssa 15f
+cw_phi1_1 phi1_1 vssa 30f
+cw_phi1b_1 phi1b_1 vssa 30f
+cw_phi2_1 phi2_1 vssa 30f
+cw_phi2b_1 phi2b_1 vssa 30f
+cw_fb_clk2 fb_clk2 vssa 15f
+cw_phi1_2 phi1_2 vssa 30f
+cw_phi1b_2 phi1b_2 vssa 30f
+cw_phi2_2 phi2_2 vssa 30f
+cw_phi2b_2 phi2b_2 vssa 30f
+cw_vbp vbp vssa 50f
+cw_vbn vbn vssa 50f
+
 .ends core

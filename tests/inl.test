@@ -108,7 +108,7 @@ test stimulus "open levels are spaced by 2.1 slowed periods and 100 ns" -body {
     set rows [inl::closed_levels $values]
     set text [inl_bench::open_stimulus $rows]
     list [regexp -inline {start_1=\S+} $text] [regexp -inline {stop=\S+} $text]
-} -result {start_1=7.2800e-07 stop=1.1115e-06}
+} -result {start_1=6.0200e-07 stop=8.9100e-07}
 
 test log-time "the analysis time is read from a clean log" -body {
     inl_bench::check_log "No. of Data Rows : 10\nTotal analysis time (seconds) = 12.5\n" run.log
