@@ -20,10 +20,10 @@ xmref nbias nbias vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.6
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 
-* vctrl held 0.42 V below vdda, so the V-to-I has the same gate drive at
-* every corner and the ring runs at 19 to 41 MHz; sum held at vcm, with its
+* vctrl held 0.38 V below vdda, so the V-to-I has the same gate drive at
+* every corner and the ring runs at 22 to 40 MHz; sum held at vcm, with its
 * current sensed apart
-vctrl vctrl 0 {vdd-0.42}
+vctrl vctrl 0 {vdd-0.38}
 vsum sum_src 0 0.45
 vsense sum_src sum 0
 xcore vdda vssa vctrl sum nbias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 core

@@ -83,12 +83,22 @@ proc row_cell {name devices above below full rowtop {zone {}} {attach {}}} {
     set terminals {}
     set wells {}
     set well {}
+    set slots {}
     set index 0
     foreach entry $devices {
         set kind [lindex $entry 0]
         switch $kind {
             gap { set x [expr {max($x, $bb_right, $m2_right) + [lindex $entry 1]}] ; continue }
             to { set x [lindex $entry 1] ; continue }
+            slots {
+                # leg positions over the devices that follow, which take no room of their own
+                set zx [expr {max($x, $m2_right) + 0.3}]
+                foreach net [lrange $entry 1 end] {
+                    lappend slots [list $net $zx]
+                    set zx [expr {$zx + $slot_pitch}]
+                }
+                continue
+            }
             ptap - ntap {
                 set cx [expr {max($x, $bb_right + 0.3, $m2_right + 0.36)}]
                 if {$kind eq "ptap"} { set diff psd ; set cont psc } else { set diff nsd ; set cont nsc }
@@ -163,7 +173,6 @@ proc row_cell {name devices above below full rowtop {zone {}} {attach {}}} {
 
     # port zone at the right end
     set zx [expr {max($x, $m2_right) + 0.5}]
-    set slots {}
     foreach net $zone {
         lappend slots [list $net $zx]
         set zx [expr {$zx + $slot_pitch}]
@@ -245,30 +254,35 @@ proc track_y {info net} { return [dict get [dict get $info tracks] $net] }
 # ring stage: vco_cell and its phase buffer
 # The NAND enable gates go to the en track in stage 0 and to vdda in the others, so stage 0
 # differs from the others only where those two gates meet a track.
+# The NAND's output devices and the buffer's input gates face each other across the n-to-p
+# boundary, where the ring legs land, so the ring node's own wire is a few microns long. The
+# 4 um starving PMOS is drawn as two 2 um devices to keep the row low.
 proc stage_devices {enable} {
     return [list \
         {ptap vssa} \
+        {n 1 0.13 ph mid2 vssa} \
+        {n 0.3 0.13 mid2 mid1 vssa} \
         {n 2 0.26 nb vbn vssa} \
         [list n 0.6 0.13 x $enable nb] \
         {n 0.6 0.13 out in x} \
         {n 0.3 0.13 mid1 out vssa} \
-        {n 0.3 0.13 mid2 mid1 vssa} \
-        {n 1 0.13 ph mid2 vssa} \
+        {slots in out out out} \
         {gap 0.9} \
-        {p 2 0.13 ph mid2 vdda} \
-        {p 0.6 0.13 mid2 mid1 vdda} \
         {p 0.6 0.13 mid1 out vdda} \
         {p 1 0.13 out in vp} \
         [list p 1 0.13 out $enable vp] \
-        {p 4 0.26 vp vbp vdda} \
+        {p 2 0.26 vp vbp vdda} \
+        {p 2 0.26 vp vbp vdda} \
+        {p 0.6 0.13 mid2 mid1 vdda} \
+        {p 2 0.13 ph mid2 vdda} \
         {ntap vdda}]
 }
 
 set ring_full {vbn vbp en vdda vssa}
-# row height of the tallest device, the V-to-I's 5 um PMOS, shared by every ring-row cell
-set ring_rowtop 5.9
-set stage_above {vbn vbp en in out x nb vp mid1 mid2 ph}
-set stage_zone {ph ph in out out out}
+# row height of the tallest device, shared by every ring-row cell
+set ring_rowtop 3.3
+set stage_above {in out vbn vbp en x nb vp mid1 mid2 ph}
+set stage_zone {ph ph}
 
 set stage_info [row_cell stage [stage_devices vdda] $stage_above {} $ring_full $ring_rowtop $stage_zone]
 set stage0_info [row_cell stage0 [stage_devices en] $stage_above {} $ring_full $ring_rowtop $stage_zone]
@@ -297,7 +311,8 @@ set clock_top_info [row_cell clock_top \
         [list vdda [slot_x $stage_info out 2]]]]
 
 # V-to-I
-# The 20 um floor device and the 4 um mirror lie along the row, which sets the cell's width.
+# The 20 um floor device and the 4 um mirror lie along the row, which sets the cell's width. The
+# 5 um input PMOS and the 4 um enable switch are drawn as two devices each to keep the row low.
 set bias_devices {
     {ptap vssa}
     {n 0.5 0.26 vbn vbn sn1}
@@ -307,18 +322,21 @@ set bias_devices {
     {n 0.5 0.13 vbp enb vssa}
     {n 0.3 0.13 enb en vssa}
     {n 0.15 20 pf ibias sf}
+    {ptap vssa}
     {n 0.3 0.13 sf en vssa}
     {gap 0.9}
-    {p 5 0.13 vbn vctrl vdda}
+    {p 2.5 0.13 vbn vctrl vdda}
+    {p 2.5 0.13 vbn vctrl vdda}
     {p 1 0.26 vbp vbp sp}
-    {p 4 0.13 sp enb vdda}
+    {p 2 0.13 sp enb vdda}
+    {p 2 0.13 sp enb vdda}
     {p 0.5 0.13 vbn en vdda}
     {p 0.6 0.13 enb en vdda}
     {p 1 1 pf pf vdda}
     {p 0.15 4 vbn pf vdda}
     {ntap vdda}
 }
-set bias_above {vbn vbp en vctrl ibias sn1 sn2 sp enb pf sf}
+set bias_above {vctrl ibias vbn vbp en sn1 sn2 sp enb pf sf}
 set bias_info [row_cell vi $bias_devices $bias_above {} $ring_full $ring_rowtop {vctrl ibias}]
 
 # feedback unit: non-overlapping clock generator
@@ -507,8 +525,8 @@ proc stage_point {k net which} {
 # Ring hops alternate between two metal5 levels under the stage's input track, so neighbouring
 # hops in the top row, which overlap by one slot, never share a level.
 proc hop_y {k row} {
-    global row_y level_pitch
-    return [expr {$row_y($row) + 6.0 + ($k % 2) * $level_pitch}]
+    global row_y level_pitch stage_info
+    return [expr {$row_y($row) + [track_y $stage_info in] - 1.2 + ($k % 2) * $level_pitch}]
 }
 for {set k 0} {$k < 15} {incr k} {
     set next [expr {($k + 1) % 15}]
@@ -516,7 +534,7 @@ for {set k 0} {$k < 15} {incr k} {
     lassign [stage_point $next in 0] x2 y2
     if {$k == 14} {
         # above the output track, clear of the hop that leaves the same slot of stage 0
-        set level [expr {$row_y(bottom) + 9.6}]
+        set level [expr {$row_y(bottom) + [track_y $stage_info out] + 1.0}]
     } else {
         set level [hop_y $k $stage_row($next)]
     }
@@ -573,7 +591,7 @@ foreach k {0 2} stage {2 12} which {1 2} {
 set x1 [expr {$column_x(7) + [slot_x $clock_top_info ckin]}]
 set y1 [expr {$row_y(top) + [track_y $clock_top_info ckin]}]
 set x2 [expr {$column_x(7) + [slot_x $stage_info out 0]}]
-set level [expr {$row_y(top) + 5.3}]
+set level [expr {$row_y(top) + [track_y $stage_info in] - 1.8}]
 via via3 $x1 $y1
 leg ring7 $x1 $y1 $level
 via via4 $x1 $level
