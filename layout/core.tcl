@@ -385,20 +385,29 @@ set unit_devices {
     {p 1 0.5 q2 d2 vdda}
     {ntap vdda}
 }
-set unit_above {en fbclk ckb ck y1 g1x1 g1x2 q2 phi1 phi1b d1 q1 y2 g2x1 g2x2 phi2 phi2b d2}
+# One empty track on top matches the switch row, which carries en past its 18 tracks.
+set unit_above {en fbclk ckb ck y1 g1x1 g1x2 q2 phi1 phi1b d1 q1 y2 g2x1 g2x2 phi2 phi2b d2 -}
 set unit_info [row_cell feedback $unit_devices $unit_above {-} {en vdda vssa} 3.0 \
     {fbclk phi1 phi1b phi2 phi2b}]
+# the unit right of the switches takes its clocks at its left end
+set unit_left_info [row_cell feedback_left [concat {{slots fbclk phi1 phi1b phi2 phi2b}} $unit_devices] \
+    $unit_above {-} {en vdda vssa} 3.0]
 
 # switches of the three units, under their capacitors
 # Each unit's devices are spread over two capacitor pitches, so topa and topb drop straight down.
+# The groups follow the units' order in the row (0, 2, switches, 1), each with its phase legs
+# at its own left end.
+set switch_order {0 2 1}
 # The bottom plates stand 0.3 um apart and join through a strip above them. Abutted plates
 # would bring the top plates within the 1.64 um TopMetal1 space (TM1.b).
 set cap_pitch [expr {$cap_w + 1.5}]
 set switch_devices {}
 set switch_above {}
 set unit_start 1.0
-for {set k 0} {$k < 3} {incr k} {
-    lappend switch_devices [list to [expr {$unit_start + 2 * $k * $cap_pitch}]] {ptap vssa}
+for {set p 0} {$p < 3} {incr p} {
+    set k [lindex $switch_order $p]
+    lappend switch_devices [list to [expr {$unit_start + 2 * $p * $cap_pitch}]] \
+        [list slots phi1_$k phi1b_$k phi2_$k phi2b_$k] {ptap vssa}
     foreach side {a b} clock {phi2 phi1} erase {phi1 phi2} {
         lappend switch_devices \
             [list n 1.5 0.13 top${side}$k ${clock}_$k sum] \
@@ -410,18 +419,19 @@ for {set k 0} {$k < 3} {incr k} {
 }
 lappend switch_devices [list to [expr {$unit_start + 6 * $cap_pitch}]]
 set switch_attach {}
-for {set k 0} {$k < 3} {incr k} {
+for {set p 0} {$p < 3} {incr p} {
+    set k [lindex $switch_order $p]
     lappend switch_attach \
-        [list topa$k [expr {$unit_start + (2 * $k + 0.5) * $cap_pitch}]] \
-        [list topb$k [expr {$unit_start + (2 * $k + 1.5) * $cap_pitch}]]
+        [list topa$k [expr {$unit_start + (2 * $p + 0.5) * $cap_pitch}]] \
+        [list topb$k [expr {$unit_start + (2 * $p + 1.5) * $cap_pitch}]]
 }
 lappend switch_attach [list sum [expr {$unit_start + 3 * $cap_pitch}]]
-set switch_zone {}
-foreach k {0 1 2} { lappend switch_zone phi1_$k phi1b_$k phi2_$k phi2b_$k }
-# Empty tracks in the switch row keep its rails level with the units' rails.
-while {[llength $switch_above] < [llength $unit_above]} { set switch_above [linsert $switch_above 0 -] }
-set switch_info [row_cell switches $switch_devices $switch_above {sum} {vdda vssa} 3.0 \
-    $switch_zone $switch_attach]
+# The en track passes through the switch row to the unit beyond it, and empty tracks keep the
+# rails level with the units' rails.
+while {[llength $switch_above] < [llength $unit_above] - 1} { set switch_above [linsert $switch_above 0 -] }
+set switch_above [linsert $switch_above 0 en]
+set switch_info [row_cell switches $switch_devices $switch_above {sum} {en vdda vssa} 3.0 \
+    {} $switch_attach]
 
 # Top cell
 load core
@@ -430,14 +440,19 @@ set spine [dict create vssa 0.6 vdda 1.5 en 2.3 vbn 3.0 vbp 3.7]
 set unit_width [dict get $unit_info width]
 set bias_width [dict get $bias_info width]
 
-# feedback row: three units, then the switches
+# feedback row: units 0 and 2, the switches, unit 1
 set row_y(feedback) 2.5
-for {set k 0} {$k < 3} {incr k} {
-    set unit_x($k) [expr {$left + $k * $unit_width}]
-    place feedback unit$k $unit_info $unit_x($k) $row_y(feedback)
-}
-set switch_x [expr {$left + 3 * $unit_width}]
+set unit_x(0) $left
+set unit_x(2) [expr {$left + $unit_width}]
+set switch_x [expr {$left + 2 * $unit_width}]
+set unit_x(1) [expr {$switch_x + [dict get $switch_info width]}]
+set unit_cell(0) $unit_info
+set unit_cell(2) $unit_info
+set unit_cell(1) $unit_left_info
+place feedback unit0 $unit_info $unit_x(0) $row_y(feedback)
+place feedback unit2 $unit_info $unit_x(2) $row_y(feedback)
 place switches switch $switch_info $switch_x $row_y(feedback)
+place feedback_left unit1 $unit_left_info $unit_x(1) $row_y(feedback)
 
 # capacitor row, dummy at each end
 set cap_y [expr {$row_y(feedback) + [lindex [dict get $unit_info bbox] 3] + 6.5}]
@@ -461,7 +476,7 @@ foreach i {0 1 2 3 4 5 6 7} {
         rect m5 [expr {$x - 0.31}] $via_y [expr {$x + 0.31}] [expr {$cap_y - $plate + 0.1}]
         continue
     }
-    set k [expr {($i - 1) / 2}]
+    set k [lindex $switch_order [expr {($i - 1) / 2}]]
     set net [expr {$i % 2 ? "topa$k" : "topb$k"}]
     rect m5 [expr {$x - 0.31}] [expr {$via_y - 1.2}] [expr {$x + 0.31}] $via_y
     via via4 $x [expr {$via_y - 0.9}]
@@ -561,8 +576,9 @@ place clock_top clock1 $clock_top_info $column_x(7) $row_y(top)
 set clock_width [dict get $clock_info width]
 set clock_y [expr {$row_y(feedback) + [lindex [dict get $unit_info bbox] 3] + 0.8 \
     - [lindex [dict get $clock_info bbox] 1]}]
-# clear of the taps that come down at the column's last slots
-set clock_x(2) [expr {$column_x(2) + $stage_width - $clock_width - 2.5}]
+# left of the capacitor row, and clear of the taps that come down in the column
+set clock_x(2) [expr {min($column_x(2) + $stage_width - $clock_width - 2.5, \
+    $cap_x(0) - $plate - 4.5 - $clock_width)}]
 set clock_x(0) [expr {$clock_x(2) - $clock_width}]
 foreach k {0 2} stage {2 12} which {1 2} {
     place clock clock$k $clock_info $clock_x($k) $clock_y
@@ -615,7 +631,7 @@ proc feedback_level {i} {
 }
 foreach k {0 1 2} {
     lassign $clock_out($k) x1 y1
-    set x2 [expr {$unit_x($k) + [slot_x $unit_info fbclk]}]
+    set x2 [expr {$unit_x($k) + [slot_x $unit_cell($k) fbclk]}]
     set y2 [expr {$row_y(feedback) + [track_y $unit_info fbclk]}]
     route fb_clk$k $x1 $y1 [feedback_level $k] $x2 $y2
 }
@@ -623,7 +639,7 @@ set i 3
 foreach k {0 1 2} {
     foreach phase {phi1 phi1b phi2 phi2b} {
         set net ${phase}_$k
-        set x1 [expr {$unit_x($k) + [slot_x $unit_info $phase]}]
+        set x1 [expr {$unit_x($k) + [slot_x $unit_cell($k) $phase]}]
         set y1 [expr {$row_y(feedback) + [track_y $unit_info $phase]}]
         set x2 [expr {$switch_x + [slot_x $switch_info $net]}]
         set y2 [expr {$row_y(feedback) + [track_y $switch_info $net]}]
