@@ -122,13 +122,13 @@ crossings: all layout
 	grep -h '^row ' build/crossings/short.log $(foreach run,$(subst :,_,$(CROSSING_LONG)),build/crossings/$(run).log); \
 	exit $$status
 
-# The closed loop at eleven levels, beside the sign-off bench at the same
-# corners on the same tree.
+# The closed loop at eleven levels, beside the sign-off inl bench at the same
+# corners. Both run from benches/crossings.toml, so both hold the extracted core.
 DENSE_CORNERS := tt ff_cold
 inl-dense: all layout
 	@mkdir -p build/inl_dense
 	status=0; for corner in $(DENSE_CORNERS); do \
-	  echo "$(CROSSINGS) inl_dense $$corner"; echo "$(CONFIG) inl $$corner"; \
+	  echo "$(CROSSINGS) inl_dense $$corner"; echo "$(CROSSINGS) inl $$corner"; \
 	done | xargs -P 2 -n 3 sh -c 'signoff sim $$0 $$1 --corner $$2 -j 1 --out build/inl_dense/$$1_$$2 \
 	  > build/inl_dense/$$1_$$2.log 2>&1' || status=1; \
 	for corner in $(DENSE_CORNERS); do for bench in inl_dense inl; do \
