@@ -59,14 +59,15 @@ C {lab_pin.sym} 1480 0 0 1 {name=l_M6_1 lab=n1}
 C {lab_pin.sym} 1520 30 0 0 {name=l_M6_2 lab=vssa}
 C {lab_pin.sym} 1520 0 0 0 {name=l_M6_3 lab=vssa}
 T {second stage, gm for the output pole} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7 l=0.5u w=75u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=15p ad=15p ps=86u pd=86u}
+as=12p ad=12p ps=69u pd=69u}
 C {lab_pin.sym} 20 220 0 0 {name=l_M7_0 lab=vdda}
 C {lab_pin.sym} -20 250 0 1 {name=l_M7_1 lab=pl}
 C {lab_pin.sym} 20 280 0 0 {name=l_M7_2 lab=out}
 C {lab_pin.sym} 20 250 0 0 {name=l_M7_3 lab=vdda}
-T {second stage load} -60 300 0 0 0.2 0.2 {}
+T {second stage load, 60u: 12 uA less than
+75u for 62 degrees at ff_cold} -60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
