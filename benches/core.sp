@@ -21,7 +21,7 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 
 * vctrl held 0.38 V below vdda, so the V-to-I has the same gate drive at
-* every corner and the ring runs at 22 to 40 MHz; sum held at vcm, with its
+* every corner and the ring runs at 23 to 43 MHz; sum held at vcm, with its
 * current sensed apart
 vctrl vctrl 0 {vdd-0.38}
 vsum sum_src 0 0.45

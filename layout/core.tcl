@@ -281,7 +281,9 @@ proc stage_devices {enable} {
 set ring_full {vbn vbp en vdda vssa}
 # row height of the tallest device, shared by every ring-row cell
 set ring_rowtop 3.3
-set stage_above {in out vbn vbp en x nb vp mid1 mid2 ph}
+# Empty tracks part the ring input from the output and the bias rails from each other and from
+# en, where neighbouring tracks coupled 2 fF between ring nodes and 80 fF onto vbp.
+set stage_above {in - out vbn - vbp - en x nb vp mid1 mid2 ph}
 set stage_zone {ph ph}
 
 set stage_info [row_cell stage [stage_devices vdda] $stage_above {} $ring_full $ring_rowtop $stage_zone]
@@ -336,7 +338,7 @@ set bias_devices {
     {p 0.15 4 vbn pf vdda}
     {ntap vdda}
 }
-set bias_above {vctrl ibias vbn vbp en sn1 sn2 sp enb pf sf}
+set bias_above {vctrl - ibias vbn - vbp - en sn1 sn2 sp enb pf sf}
 set bias_info [row_cell vi $bias_devices $bias_above {} $ring_full $ring_rowtop {vctrl ibias}]
 
 # feedback unit: non-overlapping clock generator
