@@ -56,15 +56,17 @@ stair: all
 	tclsh scripts/stair_report.tcl build/signoff/hushrail.sim.stair/spec/stair/tt
 
 # The staircase at ss_hot with its steps moved through one clock in eight
-# offsets, two runs at a time because the cores are shared.
+# offsets, two runs at a time because the cores are shared. The runs' exit
+# status is not used, because at ss_hot signoff also misses the rows held at
+# tt. A run that stopped early lacks windows that the report reads, so the
+# report fails.
 OFFSETS := 0 1.25 2.5 3.75 5 6.25 7.5 8.75
 stair-offsets: all layout
 	@mkdir -p build/stair_offsets
-	status=0; printf '%s\n' $(OFFSETS) | xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) stair \
+	printf '%s\n' $(OFFSETS) | xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) stair \
 	  --corner ss_hot --at step_offset={}n --out build/stair_offsets/offset_{}ns \
-	  > build/stair_offsets/offset_{}ns.log 2>&1' || status=1; \
-	tclsh scripts/stair_report.tcl -offsets $(OFFSETS:%=build/stair_offsets/offset_%ns/spec/stair/ss_hot*) \
-	  && exit $$status
+	  > build/stair_offsets/offset_{}ns.log 2>&1; true'
+	tclsh scripts/stair_report.tcl -offsets $(OFFSETS:%=build/stair_offsets/offset_%ns/spec/stair/ss_hot*)
 
 # The rail collapse at ss_hot and ff_cold, from its own configuration
 # because every bench of signoff/hushrail.toml runs in CI.

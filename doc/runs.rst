@@ -1,0 +1,202 @@
+Runs outside CI
+===============
+
+Some runs take too long for CI and are made by hand through make targets.
+Each section gives the command, the corner and the date of the last run, the
+netlist it simulated and its figures. A run that misses its criterion is
+recorded as it came out.
+
+The extracted core is the capacitance-only extraction of the drawn core that
+``signoff sim`` makes from ``build/layout/core.gds``, with the bias and the
+OTA as schematics. The layout changed several times on 2026-12-22, so each
+table names the layout that its runs used.
+
+Staircase at sub-clock offsets
+------------------------------
+
+The staircase bench puts its four steps 1 ns after a window boundary of
+copy 0, so copies 0 and 16 each read every level from a window whose samples
+lie wholly in it. In the product the steps come at any time, and a step late
+in the first clock of a window leaves part of the previous level in it. The
+deck parameter ``step_offset`` moves all four steps later, and the sweep
+takes it from 0 to 8.75 ns in steps of 1.25 ns, which covers one clock. We
+run it at ss_hot, where the rise is smallest::
+
+    make stair-offsets
+
+Each offset runs in its own folder under ``build/stair_offsets``, two at a
+time. The smallest rise of each run is taken over copies 0 and 16 and over
+the three steps, as in the staircase row of the specification (at least 50
+counts). The sweep takes about 40 minutes, and every run reads
+``build/layout/core.gds`` when it starts, so in a tree where the layout is
+being changed the sweep should be run from a clean clone.
+
+The last sweep was made on 2026-12-22 from 04:10 to 04:46 UTC in a clean
+clone at commit 2dff470, so all eight runs used the extracted core of the
+layout of commit 5fbaeab. The codes are given as copy 0 / copy 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (ns)
+     - 0.95 V
+     - 1.10 V
+     - 1.25 V
+     - 1.40 V
+     - Smallest rise (counts)
+     - Flag delay (clocks)
+   * - 0.00
+     - 84 / 74
+     - 136 / 126
+     - 191 / 198
+     - 256 / 250
+     - 52
+     - 49
+   * - 1.25
+     - 84 / 74
+     - 136 / 126
+     - 191 / 198
+     - 257 / 250
+     - 52
+     - 49
+   * - 2.50
+     - 84 / 74
+     - 136 / 126
+     - 191 / 198
+     - 256 / 249
+     - 51
+     - 49
+   * - 3.75
+     - 85 / 73
+     - 136 / 126
+     - 190 / 198
+     - 257 / 250
+     - 51
+     - 50
+   * - 5.00
+     - 85 / 74
+     - 136 / 125
+     - 190 / 198
+     - 256 / 249
+     - 51
+     - 50
+   * - 6.25
+     - 85 / 74
+     - 136 / 125
+     - 190 / 198
+     - 256 / 249
+     - 51
+     - 50
+   * - 7.50
+     - 85 / 73
+     - 136 / 125
+     - 190 / 198
+     - 256 / 248
+     - 50
+     - 50
+   * - 8.75
+     - 85 / 74
+     - 136 / 124
+     - 190 / 198
+     - 256 / 249
+     - 50
+     - 50
+
+The smallest rise over all offsets is 50 counts, at 7.50 and 8.75 ns, which
+just meets the specification's 50, so no margin is left at ss_hot. Moving
+the steps through the clock moves each code by at most one count, and the
+smallest rise by 2 counts against the placement of the staircase bench. The
+runs took 481 to 577 s of ngspice analysis time each. Every run counted at
+most 9 ring edges in one clock and lost none.
+
+Rail collapse
+-------------
+
+The collapse bench holds the rail at 1.2 V while the 32 counter copies
+qualify, drops it to 0 V for 1 us, returns it to 0.95 V for 160 clocks and
+then steps it to 1.2 V for 96 clocks. Below V0 the integrator winds vctrl up
+to vdda, and the ring has to get back through the dead zone of the V-to-I
+once the rail is back. Two criteria are judged, each worst over the 32
+window placements:
+
+* the flag is high in every window that lies wholly inside the collapse;
+* every window that lies wholly inside a level after the return, and begins
+  32 or more clocks after that level's step, reads within 1 % of span of the
+  level's settled code.
+
+The span is 259.6 counts, the codes of the datasheet line from 0.90 to
+1.40 V, so 1 % is 2.6 counts. The settled code of a level is the mean over
+the copies of each copy's last window in it. The rule is applied from the
+step to 1.2 V too, because the first windows after any step carry the loop's
+ordinary step deficit. The run is made with::
+
+    make collapse
+
+It uses its own configuration (``benches/runs.toml``), because every bench
+of the configurations in ``signoff/`` runs in CI.
+
+The last runs were made on 2026-12-22 from 03:28 to 03:50 UTC with the
+benches of commit e5bc0e7, on the extracted core of the layout as it was
+built in the tree at 03:28, between commits c060df7 and 4573e93. An earlier
+run at ss_hot, made at 02:58 on the schematic with the core's estimated wire
+loads (before the layout replaced them), is listed beside them. Its figures
+were computed by the measurement of commit e5bc0e7 from that run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, extracted
+     - ff_cold, extracted
+     - ss_hot, schematic
+   * - Windows inside the collapse with the flag low (must be 0)
+     - 0
+     - 0
+     - 0
+   * - Worst window 32 clocks or more after its step, % of span (at most 1)
+     - 25.25
+     - 9.03
+     - 14.11
+   * - Clocks from the return to the end of the last window outside 1 %
+     - 101
+     - 75
+     - 91
+   * - Clocks from the step to 1.2 V until the flag falls
+     - 53
+     - 38
+     - 50
+   * - Settled code at 1.2 V before the collapse
+     - 165.3
+     - 256.4
+     - 175.8
+   * - Settled code at 0.95 V after the collapse
+     - 69.6
+     - 106.4
+     - 73.6
+   * - Settled code at 1.2 V after the collapse
+     - 165.4
+     - 256.8
+     - 176.0
+   * - Most ring edges in one clock
+     - 6
+     - 9
+     - 7
+   * - Ring edges lost by the counter
+     - 0
+     - 0
+     - 0
+   * - ngspice analysis time, s
+     - 593
+     - 1059
+     - 741
+
+The collapse fails its recovery criterion at both corners. The flag is held
+through the collapse, but after the return the ring stays near its floor
+while vctrl comes down from vdda. At ss_hot it restarts about 60 clocks after
+the return, so the window that begins 32 clocks after the return reads 4
+counts against 69.6. The loop then overshoots by up to 6 counts and is within
+1 % of span 101 clocks after the return. At ff_cold the ring restarts about
+40 clocks after the return, and the window at 32 clocks reads 83 against
+106.4. The codes before and after the collapse agree within 0.4 counts, so
+nothing is left once the loop has settled. This is the windup that the vctrl
+clamp is meant to remove, and the clamp has to be built.
