@@ -9,7 +9,9 @@ recorded as it came out.
 The extracted core is the capacitance-only extraction of the drawn core that
 ``signoff sim`` makes from ``build/layout/core.gds``, with the bias and the
 OTA as schematics. The layout changed several times on 2026-12-22, so each
-table names the layout that its runs used.
+table names the layout that its runs used. The configurations run the core's
+SPICE level with its estimated wire loads again since commit 28cd240, and
+the runs recorded here were made before that.
 
 Staircase at sub-clock offsets
 ------------------------------
@@ -27,9 +29,9 @@ run it at ss_hot, where the rise is smallest::
 Each offset runs in its own folder under ``build/stair_offsets``, two at a
 time. The smallest rise of each run is taken over copies 0 and 16 and over
 the three steps, as in the staircase row of the specification (at least 50
-counts). The sweep takes about 40 minutes, and every run reads
-``build/layout/core.gds`` when it starts, so in a tree where the layout is
-being changed the sweep should be run from a clean clone.
+counts). The sweep takes about 40 minutes, and every run reads the netlists
+and the layout when it starts, so in a tree where the core is being changed
+the sweep should be run from a clean clone.
 
 The last sweep was made on 2026-12-22 from 04:10 to 04:46 UTC in a clean
 clone at commit 2dff470, so all eight runs used the extracted core of the
