@@ -48,8 +48,12 @@ $(BANK_QUICK): $(RTL) benches/cosim/phase_counter_bank.sv
 test:
 	tclsh tests/all.tcl
 
+# Every configuration in signoff/ runs whole, each even if another fails.
 check: all test
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 stair: all
 	signoff sim $(CONFIG) stair --corner tt

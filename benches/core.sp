@@ -12,7 +12,10 @@ hushrail core alone: switched capacitance seen at sum, and ring frequency, at a 
 * supplies, and the reference diode of the bias block
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 2
-cdda vdda 0 200p
+* decoupling with its series resistance: an ideal 200 pF stopped transients
+* with "Timestep too small ... trouble with node vdda"
+cdda vdda cdda_esr 200p
+resr cdda_esr 0 0.5
 vssa vssa 0 0
 iref vdda nbias 10u
 rref vdda nbias 20meg

@@ -9,7 +9,10 @@ hushrail static transfer: the same core open loop at the closed loop's vctrl lev
 * supplies and references
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 2
-cdda vdda 0 200p
+* decoupling with its series resistance: an ideal 200 pF stopped transients
+* with "Timestep too small ... trouble with node vdda"
+cdda vdda cdda_esr 200p
+resr cdda_esr 0 0.5
 vssa vssa 0 0
 iref vdda ibias 10u
 rref vdda ibias 20meg

@@ -15,7 +15,10 @@ hushrail wake-up: enable at 0.3 us with the rail at 1.2 V, then power at 1.40 V
 * supplies and references
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 2
-cdda vdda 0 200p
+* decoupling with its series resistance: an ideal 200 pF stopped transients
+* with "Timestep too small ... trouble with node vdda"
+cdda vdda cdda_esr 200p
+resr cdda_esr 0 0.5
 vssa vssa 0 0
 * the reference current is sensed apart, so the disabled current is the IP's own
 vref_sense vdda ref_top 0
