@@ -25,13 +25,18 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# The core's LVS netlist is its SPICE level without the estimated wire loads,
-# which the extraction replaces.
-lvs-netlist: build/lvs/core.spice
+# The core's LVS netlists are its SPICE level and leaves without the
+# estimated wire loads (cw_ and Cw_), which the extraction replaces.
+LVS_NETLISTS := build/lvs/core.spice $(filter-out build/lvs/bias.spice build/lvs/ota.spice,$(LEAVES:%=build/lvs/%.spice))
+lvs-netlist: $(LVS_NETLISTS)
 
 build/lvs/core.spice: spice/core.spice
 	@mkdir -p build/lvs
-	grep -v '^cw_' $< > $@
+	grep -iv '^cw_' $< > $@
+
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	grep -iv '^cw_' $< > $@
 
 cosim: $(BANK) $(BANK_QUICK) $(LOGGER)
 

@@ -85,3 +85,13 @@ C {lab_pin.sym} 440 320 0 1 {name=l28 lab=vssa}
 T {half-size dummy on the complement
 soaks up the sum side switch
 charge at release} 360 365 0 0 0.2 0.2 {}
+C {capa.sym} 0 640 0 0 {name=Cw_topa value=6.3f m=1}
+C {lab_pin.sym} 0 610 0 1 {name=l29 lab=topa}
+C {lab_pin.sym} 0 670 0 1 {name=l30 lab=vssa}
+C {capa.sym} 420 640 0 0 {name=Cw_topb value=6.3f m=1}
+C {lab_pin.sym} 420 610 0 1 {name=l31 lab=topb}
+C {lab_pin.sym} 420 670 0 1 {name=l32 lab=vssa}
+T {estimated top-plate wiring, from the
+drawn core's extraction (C1 0.522 pF
+against 0.484 pF without it); the LVS
+netlist leaves it out} -60 685 0 0 0.2 0.2 {}
