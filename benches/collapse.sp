@@ -3,6 +3,10 @@ hushrail rail collapse: transistor monitor and 32 phase counters
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
 
+* The disabled monitor finds an operating point at ss only with a 1 TOhm
+* shunt on every node.
+.option rshunt=1e12
+
 * timing in 100 MHz clock edges
 * Edge n rises at 15 ns + n*10 ns, and copy k of the bank leaves reset at
 * edge k+1, so the 32 copies cover every window placement. The bank qualifies

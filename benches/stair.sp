@@ -3,6 +3,10 @@ hushrail staircase: transistor monitor and 32 phase counters
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hushrail.spice
 
+* The disabled monitor finds an operating point at ss only with a 1 TOhm
+* shunt on every node.
+.option rshunt=1e12
+
 * timing in 100 MHz clock edges
 * Reset rises after the enable, so copy k leaves reset at edge k+1 and every
 * copy has its own window placement. Edge n rises at 15 ns + n*10 ns. Copy 0

@@ -4,15 +4,19 @@ hushrail datasheet
 hushrail turns the core rail of a microcontroller into a frequency and counts
 it. The rail drives a current through RA into the summing node of an
 integrator, and a switched capacitor clocked by the ring oscillator takes the
-charge C1 x V(sum) out of that node twice a ring period. The integrator sets
+charge C1 x V(sum) out of that node over every ring period, in six packets of
+C1/6 from three units clocked five ring stages apart. The integrator sets
 the ring to the frequency at which the two balance, so the ring frequency is a
 straight line in the rail, whatever the ring's own curve. A phase counter
 samples the 15 ring phases on every 100 MHz clock, adds the phases that
 toggled, and closes a 32-clock window into a 9-bit code.
 
 Every figure here comes from the schematic (xschem leaves and the SPICE
-levels above them), simulated in ngspice by ``signoff run
-signoff/hushrail.toml``. No layout is drawn yet.
+levels above them, with junction areas and estimated wire loads), simulated
+in ngspice by ``signoff run signoff/hushrail.toml``. The core (ring, V-to-I,
+phase buffers, nopg and the switched capacitor) is drawn and passes DRC and
+LVS, but its wiring is still above the estimated loads, so the rows are not
+yet judged on its extraction (see Layout).
 
 Transfer
 --------
@@ -20,8 +24,10 @@ Transfer
 The datasheet line is the nominal transfer, against which the function and
 offset rows are measured::
 
-    f_vco = (Vrail - V0) / (RA C1 Vcm)     V0 = Vcm (1 + RA/RB) = 0.777 V
-    code  = 32 x 30 x f_vco / f_clk        = 541.9 x (Vrail - 0.78 V)
+    f_vco = (Vrail - V0) / (RA C1 Vcm)     V0 = Vcm (1 + RA/RB) = 0.7773 V
+    code  = 32 x 30 x f_vco / f_clk        = 519.2 x (Vrail - 0.7773 V)
+
+with RA = 80 kOhm, RB = 110 kOhm, C1 = 0.514 pF and Vcm = 0.45 V.
 
 .. list-table::
    :header-rows: 1
@@ -34,14 +40,14 @@ offset rows are measured::
      - 1.25
      - 1.40
    * - Nominal code
-     - 65
-     - 92
-     - 119
-     - 173
-     - 255
-     - 336
+     - 64
+     - 90
+     - 116
+     - 168
+     - 245
+     - 323
 
-One count is 1.85 mV of rail. The code is valid for one clock after each
+One count is 1.93 mV of rail. The code is valid for one clock after each
 window closes (``code_valid``), from the ninth window after reset release or
 after en rises. ``brownout`` is set at a window close while the code is below
 ``threshold`` and held until the next close.
@@ -63,7 +69,9 @@ Pins
      - monitored rail, 0.9 to 1.4 V; draws 5.6 to 11.9 uA while enabled
    * - vcm
      - input
-     - integrator common mode and reference, 0.45 V; no DC current
+     - integrator common mode and reference, 0.45 V from at most 1 kOhm with
+       100 pF to ground, so the kick of an enable has decayed below 0.05 mV
+       within 0.5 us; no DC current
    * - ibias
      - input
      - bias current, 10 uA into the pin
@@ -93,7 +101,7 @@ levels and 32-clock windows only copies 0 and 16 have a whole window inside
 every level, so the rise is read from those two copies, each level from the
 window whose ring samples lie wholly in it. The flag delay is counted from
 the 0.95 V step to the window close that raises ``brownout``, with the
-threshold at the 1.00 V code (119), worst over all 32 copies.
+threshold at the 1.00 V code (116), worst over all 32 copies.
 
 Performance
 -----------

@@ -131,3 +131,66 @@ Three feedback units cost the offset bench five times its CPU
   instead of two, each a burst of short steps through a nopg. Its two
   averaging windows are now two periods long and eight periods apart, which
   still averages whole periods of the six-packet cycle.
+
+Three feedback units left a sixth of a period to settle
+  Splitting C1 into three units cut each dip at sum to a third, but each
+  release now comes a sixth of a period, less the non-overlap, after the last
+  dip. On the first drawn core the release error at ss_hot and 1.40 V rose to
+  7.8 mV and the INL to 1.0 % of span. The nopg delay devices went from
+  L = 1.2 um to 0.5 um, the phase lines were shortened in the layout, and
+  the release error is printed per level by the inl bench.
+
+The first drawn core's wiring tripled the estimates
+  The first layout put NMOS and PMOS of every block in one long row with its
+  nets on tracks above, so ring nodes carried 33 fF, phase lines 60 to
+  97 fF and the nopg's inner nodes 21 to 27 fF. The non-overlap grew from
+  1 ns to 3 ns at tt and the analog power to 393 uW against 229 uW on the
+  schematic. The layout was compacted (ring nodes 15 fF, phase lines 30 to
+  52 fF), and the rows stay on the core's SPICE level with estimated wire
+  loads until the wiring meets those estimates.
+
+The drawn C1 units came out 6 % large
+  The six 85.6 fF units measured 0.548 pF at tt on the extraction, 6 % above
+  0.514 pF, from their top-plate wiring and the coupling to their own clock
+  line. The units are now 7.25 um square, and the leaf carries the measured
+  top-plate wiring as an estimated load that the LVS netlist leaves out.
+
+An ideal decoupling capacitor stopped the transients
+  With estimated wire loads added to the core, the INL deck stopped with
+  "Timestep too small ... trouble with node vdda" at three of four corners,
+  at a time that moved with any change of the circuit. A 0.5 Ohm series
+  resistance in the 200 pF decoupling capacitor ran the same decks through,
+  and every bench now has it. The INL bench also runs a deck that still
+  stops once more at trtol = 1.
+
+Power at a 1.40 V rail was over the limit
+  Measured with the rail at 1.40 V, where the ring draws most, the analog
+  power at tt was 258.6 uW against 250. The OTA's second-stage load went from
+  75 um to 60 um, which saves 12 uA for 62 degrees of phase margin at ff_cold
+  instead of 64, and the power is 244 uW.
+
+The first INL level was read before the loop had woken
+  With C2 at 1.85 pF the loop needs more than 0.7 us after the enable to come
+  from vctrl parked at vdda to within 1e-3 of its level, and the first level
+  read 0.17 MHz low at ss_hot (0.66 % of INL). The first level is now read
+  0.95 us after the enable.
+
+A 1 ns vctrl step stopped the open ring at ff_cold
+  The open-loop run stepped vctrl between levels in 1 ns and stopped with
+  "Timestep too small" at the first step at ff_cold. The levels are now
+  reached by 20 ns ramps, at reltol = 1e-4.
+
+Layout rules met on the way
+  The kit's generator put the gate contact of devices narrower than 0.6 um
+  too close to their source and drain contacts (fixed with a larger
+  gate-to-contact distance), 0.2 um metal2 lines counted as wide lines
+  (kept 0.26 um apart), abutted MIM bottom plates put the top plates under
+  TM1.b's 1.64 um (pitch raised by 0.3 um), and long PMOS groups with one
+  well tie broke the latch-up rules (ties at both ends and the middle).
+
+Windup after a rail collapse
+  With the rail at 0 V for 1 us the integrator winds vctrl up to vdda, and
+  the ring stays at its floor for 40 to 60 clocks after the rail returns.
+  The first window 32 clocks after the return reads 25 % of span off at
+  ss_hot and 9 % at ff_cold. The vctrl clamp that must remove this is not
+  built yet.

@@ -36,23 +36,22 @@ proc inl_bench::check_log {text name} {
     return $seconds
 }
 
-# A run that stops with "Timestep too small" is run once more with a tighter
-# truncation tolerance (trtol = 1, about 1.6 times the CPU). The stop comes
-# from one unlucky coincidence of edges and moves with any change of the
-# circuit, and the retried run measures the same circuit more finely.
+# A run that stops with "Timestep too small" is run once more with gmin at
+# ngspice's default of 1e-12 S. The stop comes from one unlucky coincidence
+# of edges that moves with any change of the circuit or the options, and the
+# extra conductance is far below any current that the benches measure.
 proc inl_bench::simulate {folder deck log} {
     set path [file join $folder $log]
     catch {exec ngspice -b $deck > $path 2>@1}
     set text [measure::read_text $path]
     if {[string first {Timestep too small} $text] >= 0} {
-        set retry [file rootname $deck]_trtol.sp
+        file rename -force $path [file rootname $path]_stopped.log
+        set retry [file rootname $deck]_retry.sp
         set lines [measure::read_raw $deck]
         set file [open $retry w]
-        puts $file [join [linsert $lines 1 ".option trtol=1"] \n]
+        puts $file [join [linsert $lines 3 ".option gmin=1e-12"] \n]
         close $file
-        puts "note: $deck stopped with a timestep too small; run again as $retry at trtol = 1"
-        set log [file rootname $log]_trtol.log
-        set path [file join $folder $log]
+        puts "note: $deck stopped with a timestep too small; run again as $retry with gmin = 1e-12"
         catch {exec ngspice -b $retry > $path 2>@1}
         set text [measure::read_text $path]
     }

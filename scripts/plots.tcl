@@ -29,8 +29,11 @@ proc plot {stair_folder inl_folder output} {
     file copy -force [file join $stair_folder stair_wave.txt] [file join $work wave.txt]
 
     # transfer: closed loop against the rail, open loop against vctrl
-    set rows [inl::levels [measure::read_values [file join $inl_folder inl_values.txt]]]
-    write_lines [file join $work transfer.txt] [lmap row $rows { join $row " " }]
+    set rows [inl::closed_levels [measure::read_values [file join $inl_folder inl_closed.txt]]]
+    set open [inl::open_levels [measure::read_values [file join $inl_folder inl_open.txt]] $rows]
+    write_lines [file join $work transfer.txt] [lmap row $rows frequency $open {
+        list [dict get $row rail] [dict get $row vctrl] [dict get $row f] $frequency
+    }]
 
     set script [file join $work plots.gp]
     write_lines $script [list \
@@ -38,7 +41,7 @@ proc plot {stair_folder inl_folder output} {
         "set output '[file join $output stair_tt.png]'" \
         "set multiplot layout 2,1" \
         "set ylabel 'code'" \
-        "set xrange \[2.5:5.3\]" \
+        "set xrange \[1.0:*\]" \
         "set key left top" \
         "plot '[file join $work codes_0.txt]' with steps title 'copy 0', '[file join $work codes_16.txt]' with steps title 'copy 16'" \
         "set xlabel 'time (us)'" \

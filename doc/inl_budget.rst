@@ -1,0 +1,56 @@
+INL budget
+==========
+
+The closed loop balances the rail current against the packets, so its
+frequency follows the node equation
+
+::
+
+    f = (Vrail - (1 + RA/RB) sum_mean) / (RA C1 sum_release)
+
+where sum_mean is the mean of sum over a period, which RA and RB see, and
+sum_release is sum at the moment a C1 unit opens. With both at Vcm the
+transfer is the datasheet line. The inl bench reads, at every level, the
+mean of vcm, the mean of sum and sum at the release of the middle unit's
+phi2, and splits the end-point INL into the terms that each of them makes:
+
+* vcm: the source of vcm away from 0.45 V. vcm is settled before every level,
+  so this term is zero.
+* mean: the mean of sum against vcm. The dips that each packet makes pull it
+  2 to 4 mV below vcm, but the offset is nearly the same at every level and
+  changes the slope rather than the shape.
+* release: sum at release against vcm. This holds the OTA's ramp error,
+  f C1 Vcm / (C2 2 pi UGF), which grows with f, and the residue of the last
+  dip, which has a sixth of a period less the non-overlap to settle. It is
+  the largest term at every corner.
+* rest: what is left when the three terms are taken out of the measured
+  frequencies: the switches' charge, the rppd voltage coefficient and the
+  first-order approximation of the split.
+
+Each term is the end-point INL of the transfer that the term alone would
+make, so the terms do not add up to the total. They are printed by the inl
+bench as ``inl.budget_vcm_pct``, ``inl.budget_mean_pct``,
+``inl.budget_release_pct`` and ``inl.budget_rest_pct``.
+
+Budget at the four corners
+--------------------------
+
+RUN_TABLE
+
+Where it points
+---------------
+
+The release term leads, so we attacked it first. C2 went from 1.7 pF to
+1.85 pF, as far as the loop gain at 105 C allows (g = 1.18 against the 1.14
+that the ripple needs), and the OTA's nulling resistor from 3.5 kOhm to
+4.4 kOhm, which moves its zero into the left half plane and gives 8 to 13 %
+more loop bandwidth at 62 degrees or more of margin. Together they cut the
+ramp error by about 17 % at ss_hot. C1 was split into three units clocked
+five ring stages apart, which cuts each dip to a third but leaves a sixth of
+a period less the non-overlap for it to settle. With the first drawn core
+the non-overlap grew to 3 ns at tt and the release term reached 1.26 % at
+ss_hot, so the nopg delay devices are now 0.5 um long, for a non-overlap of
+0.5 to 1.2 ns with drawn wires.
+
+The next step, if the INL must drop further, is more OTA bandwidth at
+ss_hot, which the power row leaves little room for at a 1.40 V rail.
