@@ -200,6 +200,29 @@ The OTA recovers both within 3 ns, and vctrl then ramps down between dumps
 inside the V-to-I's exponential range (0.86 to 0.97 V at tt), with no ringing
 from one period to the next (``stair_tt.png``).
 
+Layout
+------
+
+The core is drawn by ``layout/core.tcl``, a Magic script that places the
+kit's own device generators: the 15 ring stages folded into two rows (stage
+k above stage 14 - k) with every phase buffer beside its stage, the V-to-I
+and the starving mirrors at the head of the ring rows, the three feedback
+units (clock buffer and nopg) in a row of their own, and the six C1 units in
+one row in one orientation with a dummy at each end, their switches between
+the units they serve. The block is 243.2 um by 53.8 um (13,119 um2). It has
+no DRC errors in the kit's KLayout deck and matches its schematic in LVS
+(``signoff run signoff/core.toml``, which also runs the core bench on the
+extraction: 0.522 pF of switched capacitance at tt, 0.470 pF at ff_cold and
+0.574 pF at ss_hot).
+
+Its extracted wiring is still above the estimated wire loads that the
+schematic carries (ring nodes 14 to 23 fF against 10 fF, phase lines 30 to
+52 fF against 30 fF, vbp and vbn about 100 fF against 50 fF), so the rows of
+this datasheet are simulated on the schematic until the layout is
+compacted further.
+
+.. image:: plots/core_layout.png
+
 Plots
 -----
 

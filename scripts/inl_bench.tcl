@@ -36,22 +36,40 @@ proc inl_bench::check_log {text name} {
     return $seconds
 }
 
-# A run that stops with "Timestep too small" is run once more with gmin at
-# ngspice's default of 1e-12 S. The stop comes from one unlucky coincidence
-# of edges that moves with any change of the circuit or the options, and the
-# extra conductance is far below any current that the benches measure.
+# A run that stops with "Timestep too small" is run again with one option
+# changed at a time: gmin at ngspice's default of 1e-12 S, then looser
+# absolute tolerances, then a tighter truncation tolerance (about 1.6 times
+# the CPU). The stop comes from an unlucky coincidence of edges that moves
+# with any change of the circuit or the options, and none of the changes
+# moves a measured figure by more than the integration error.
+namespace eval inl_bench {
+    variable retries {
+        {.option gmin=1e-12}
+        {.option abstol=1e-11 vntol=2e-6}
+        {.option trtol=1}
+    }
+}
+
+proc inl_bench::stopped {text} {
+    return [expr {[string first {Timestep too small} $text] >= 0}]
+}
+
 proc inl_bench::simulate {folder deck log} {
+    variable retries
     set path [file join $folder $log]
     catch {exec ngspice -b $deck > $path 2>@1}
     set text [measure::read_text $path]
-    if {[string first {Timestep too small} $text] >= 0} {
-        file rename -force $path [file rootname $path]_stopped.log
-        set retry [file rootname $deck]_retry.sp
+    set attempt 0
+    foreach option $retries {
+        if {![inl_bench::stopped $text]} break
+        incr attempt
+        file rename -force $path [file rootname $path]_stopped$attempt.log
+        set retry [file rootname $deck]_retry$attempt.sp
         set lines [measure::read_raw $deck]
         set file [open $retry w]
-        puts $file [join [linsert $lines 3 ".option gmin=1e-12"] \n]
+        puts $file [join [linsert $lines 3 $option] \n]
         close $file
-        puts "note: $deck stopped with a timestep too small; run again as $retry with gmin = 1e-12"
+        puts "note: [file tail $deck] stopped with a timestep too small; run again with $option"
         catch {exec ngspice -b $retry > $path 2>@1}
         set text [measure::read_text $path]
     }

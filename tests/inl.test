@@ -122,4 +122,9 @@ test log-no-time "a log without the analysis time fails" -body {
     inl_bench::check_log "No. of Data Rows : 10\n" run.log
 } -returnCodes error -match glob -result {*no analysis time*}
 
+test stopped-found "a stopped run is recognised" -body {
+    list [inl_bench::stopped "doAnalyses: TRAN:  Timestep too small; time = 1e-6"] \
+        [inl_bench::stopped "Total analysis time (seconds) = 12.5"]
+} -result {1 0}
+
 cleanupTests

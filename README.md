@@ -2,13 +2,13 @@
 
 hushrail is a supply-droop monitor IP for a microcontroller on IHP SG13G2. It watches the 0.9 to 1.4 V core rail, counts the edges of a ring oscillator on every edge of a 100 MHz clock, and delivers a 9-bit code every 32 clocks (3.125 MS/s) with a brown-out flag.
 
-A ring oscillator run open loop from the rail has a bent, corner-dependent frequency curve. In hushrail the same kind of ring sits inside a frequency-to-current loop (S. Park et al., "A Multi-bit VCO-based Linear Quantizer with Frequency-to-current Feedback using a Switched-capacitor Structure", sections 2 and 3). The rail drives a current through RA into the summing node of an integrator, RB draws a fixed current out of it, and a switched capacitor C1 clocked by the ring takes a packet of C1·V(sum) out of it twice a period. The integrator moves the ring until the currents balance, so
+A ring oscillator run open loop from the rail has a bent, corner-dependent frequency curve. In hushrail the same kind of ring sits inside a frequency-to-current loop (S. Park et al., "A Multi-bit VCO-based Linear Quantizer with Frequency-to-current Feedback using a Switched-capacitor Structure", sections 2 and 3). The rail drives a current through RA into the summing node of an integrator, RB draws a fixed current out of it, and a switched capacitor C1 clocked by the ring takes packets of C1·V(sum)/6 out of it, six a period, from three units on ring nodes five stages apart. The integrator moves the ring until the currents balance, so
 
     f_vco = (Vrail - V0) / (RA · C1 · Vcm),   V0 = Vcm · (1 + RA/RB)
 
-and the ring's own curve only leaves a residue. With RA = 80 kOhm, RB = 110 kOhm, C1 = 0.49 pF and Vcm = 0.45 V the ring runs at 6.8 MHz at 0.90 V and 35 MHz at 1.40 V. The phase counter counts 30 edges a ring period, so the nominal transfer (the datasheet line) is
+and the ring's own curve only leaves a residue. With RA = 80 kOhm, RB = 110 kOhm, C1 = 0.514 pF and Vcm = 0.45 V the ring runs at 6.6 MHz at 0.90 V and 33.7 MHz at 1.40 V. The phase counter counts 30 edges a ring period, so the nominal transfer (the datasheet line) is
 
-    code = 541.9 · (Vrail - 0.78 V)
+    code = 519.2 · (Vrail - 0.7773 V)
 
 ```
  vrail --RA--+---------------------+                      ph0..ph14
@@ -19,8 +19,8 @@ and the ring's own curve only leaves a residue. With RA = 80 kOhm, RB = 110 kOhm
                       |  [+    ]             | starved NAND ring |
               vcm ----+--'                   | and phase buffers |
                       |                      +---------+---------+
-                      |   C1a/C1b + switches           | ring7
-                      +---------< fc_switch <----- nopg <+
+                      |  3 x (C1a/C1b + switches)      | ring2, ring7, ring12
+                      +-------< 3 x fc_switch <--- 3 x nopg <+
 ```
 
 ## Blocks
@@ -33,13 +33,13 @@ and the ring's own curve only leaves a residue. With RA = 80 kOhm, RB = 110 kOhm
 | vco_bias | xschem | vdda vssa vctrl ibias en vbp vbn | weak-inversion V-to-I with a floor current |
 | phase_buffer | xschem | vdda vssa in out | buffers a ring node to a flip-flop input |
 | nopg | xschem | vdda vssa clk en phi1 phi1b phi2 phi2b | non-overlapping two-phase clock from one ring phase |
-| fc_switch | xschem | vdda vssa sum phi1 phi1b phi2 phi2b | C1a and C1b with their switches |
-| integrator | SPICE | vdda vssa vrail vcm sum vctrl ibias en | OTA, C2 (1.7 pF), RA, RB and the disable switches |
-| core | SPICE | vdda vssa vctrl sum ibias en ph0..ph14 | V-to-I, ring, phase buffers, nopg and fc_switch |
+| fc_switch | xschem | vdda vssa sum phi1 phi1b phi2 phi2b | one feedback unit: C1a and C1b (C1/6 each) with their switches |
+| integrator | SPICE | vdda vssa vrail vcm sum vctrl ibias en | OTA, C2 (1.85 pF), RA, RB and the disable switches |
+| core | SPICE, drawn | vdda vssa vctrl sum ibias en ph0..ph14 | V-to-I, ring, phase buffers, and three feedback units (clock buffer, nopg, fc_switch) |
 | hushrail | SPICE | vdda vssa vrail vcm ibias en ph0..ph14 | the analog top |
 | phase_counter | SystemVerilog | clk rst_n en ph[14:0] threshold[8:0] code[8:0] code_valid brownout | counts ring edges, sinc1 over 32 clocks, brown-out flag |
 
-The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm, the 10 uA bias current, the enable and the clock come from the system. While en is low the OTA, the V-to-I and the bias are off, RA and RB are switched away from sum, sum is held at vcm with no DC current, and every ring node rests at a rail. The counter's outputs stay low for eight windows after reset and after en rises.
+The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V from at most 1 kOhm with 100 pF to ground), the 10 uA bias current, the enable and the clock come from the system. While en is low the OTA, the V-to-I and the bias are off, RA and RB are switched away from sum, sum is held at vcm with no DC current, and every ring node rests at a rail. The counter's outputs stay low for eight windows after reset and after en rises.
 
 ## Results
 
@@ -71,14 +71,17 @@ The slope moves with RA x C1 over the corners (about -20 % at ff_cold and +23 % 
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 with XSPICE's d_cosim and Icarus Verilog (libvvp), tclsh with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners of the specification and holds each figure to its limit; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 with XSPICE's d_cosim and Icarus Verilog (libvvp), Magic and KLayout (for the drawn core), tclsh with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners of the specification and holds each figure to its limit; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf and compiles the cosimulation modules |
-| `make check` | the test command: the measurement tests, then `signoff run signoff/hushrail.toml` |
+| `make` | netlists every xschem leaf, compiles the cosimulation modules, writes the core's LVS netlists and draws the core (`layout/core.tcl` into `build/layout/core.gds`) |
+| `make check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` (`core.toml`, then `hushrail.toml`) |
 | `make test` | the measurement tests alone |
 | `make stair` | the staircase at the typical corner, with the codes and the flag delay |
+| `make layout-png` | the plot of the drawn core in `doc/plots/core_layout.png` |
+| `make crossings`, `make inl-dense` | runs outside CI at the crossings of the specification's ranges, and the closed loop at eleven levels (results in `doc/crossings.rst`) |
+| `make collapse`, `make stair-offsets` | the rail collapse at ss_hot and ff_cold, and the staircase at eight sub-clock offsets at ss_hot (results in `doc/runs.rst`) |
 
 `.ci/run` installs what it needs and calls `make check`.
 
@@ -97,10 +100,11 @@ Each bench run is one ngspice thread. The times below are the run times of the s
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | the Magic Tcl script that draws the core |
 | `spice/` | the SPICE levels above the leaves |
 | `rtl/` | the phase counter |
 | `benches/` | ngspice decks, and the SystemVerilog wrappers they cosimulate |
 | `scripts/` | Tcl measurements that turn a bench's data into figures |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the design review, the failure notes and the datasheet |
+| `doc/` | the design review, the failure notes, the INL budget, the records of the runs outside CI and the datasheet |
