@@ -109,7 +109,8 @@ Performance
 The figures come from the schematic, simulated by the whole sign-off run
 that the README names, at the four corners of the specification: tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and
-ff_cold (1.32 V, -40 C, bcs).
+ff_cold (1.32 V, -40 C, bcs). The power is taken with the rail at 1.40 V,
+where the ring draws most, after the wake-up has been measured at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -122,83 +123,93 @@ ff_cold (1.32 V, -40 C, bcs).
      - ff_cold
    * - Closed-loop INL (% of span)
      - at most 0.5
-     - 0.356
-     - 0.485
-     - 0.346
-     - 0.430
+     - 0.242
+     - 0.432
+     - 0.376
+     - 0.305
    * - Open-loop INL of the same ring (% of span)
      - printed
-     - 15.9
-     - 16.2
-     - 15.9
-     - 16.1
+     - 16.7
+     - 16.4
+     - 15.8
+     - 17.8
    * - Ring frequency at 1.40 V (MHz)
      - at most 45
-     - 35.26
-     - 28.68
-     - 28.42
-     - 44.30
+     - 33.03
+     - 27.00
+     - 26.82
+     - 41.00
    * - Smallest staircase rise (counts)
      - at least 50
-     - 75
-     - 60
-     - 59
-     - 96
+     - 69
+     - 57
+     - 54
+     - 88
+   * - Most ring edges in one clock
+     - at most 14
+     - 10
+     - 9
+     - 9
+     - 13
+   * - Ring edges lost by the counter
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Flag delay (clocks)
      - at most 64 at tt
-     - 59
+     - 57
+     - 47
      - 48
-     - 49
      - not raised
    * - Staircase code against the line (mV)
      - at most 40 at tt
-     - 18.2
-     - 118
-     - 122
-     - 166
+     - 17.96
+     - 129.7
+     - 135.5
+     - 136.1
    * - Wake-up to 1 % (us)
      - at most 2
-     - 0.396
-     - 0.512
-     - 0.485
-     - 0.219
+     - 0.276
+     - 0.359
+     - 0.336
+     - 0.220
    * - OTA phase margin (degrees)
      - at least 60
-     - 72.6
-     - 76.3
-     - 75.0
-     - 67.2
-   * - Analog power (uW)
+     - 71.6
+     - 72.2
+     - 75.6
+     - 62.3
+   * - Analog power, rail at 1.40 V (uW)
      - at most 250 at tt
-     - 195.4
-     - 145.2
-     - 156.7
-     - 250.9
+     - 236.9
+     - 172.5
+     - 182.2
+     - 317.0
    * - Disabled supply current (uA)
      - printed
-     - 0.027
+     - 0.030
      - 0.001
-     - 0.109
-     - 0.033
+     - 0.116
+     - 0.037
 
-At ff_cold the codes sit about 25 % above the line (RA x C1 is about 20 %
-low there), so the 0.95 V level stays above the 1.00 V threshold and the flag
-is not raised; at the slow corners they sit about 19 % below it. Both are
-slope errors of the passives before trim.
+Off tt the codes move with RA x C1 before trim, so the flag delay and the
+code error are held at tt only; at ff_cold the 0.95 V level stays above the
+1.00 V threshold and the flag is not raised.
 
 The 3-sigma offset referred to the rail, from 30 fixed-seed mismatch samples
-of the integrator, fc_switch and nopg clocked at the 1.15 V frequency, spans
--6.2 to 19.1 mV at tt (mean 6.5 mV), against a limit of +-40 mV.
+of the integrator and the three feedback units clocked at the 1.15 V
+frequency, spans -15.7 to 8.0 mV at tt, against a limit of +-40 mV.
 
 While disabled, every ring node rests within 0.02 mV of a rail, and vcm moves
-by at most 0.44 mV when the monitor is enabled. No brown-out flag was raised
+by at most 0.41 mV when the monitor is enabled. No brown-out flag was raised
 in the wake-up runs.
 
-At every dump, sum dips by about 150 mV for 1 ns and vctrl by about 100 mV,
-because C2 couples the dip to the OTA output faster than the OTA can hold it.
-The OTA recovers both within 3 ns, and vctrl then ramps down between dumps
-inside the V-to-I's exponential range (0.86 to 0.97 V at tt), with no ringing
-from one period to the next (``stair_tt.png``).
+Each packet of C1/6 pulls sum down for about 1 ns, and the OTA brings it
+back before the next unit releases its packet a sixth of a period later. At
+1.40 V sum at release still sits 3.5 to 5.1 mV above its level at 0.90 V, which
+is most of the INL (``doc/inl_budget.rst``).
 
 Layout
 ------

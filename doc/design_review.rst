@@ -195,13 +195,14 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
      - The staircase bank counts every phase edge between clocks from the
        phases themselves.
      - stair bench rows ``stair.max_edges`` (at most 14) and
-       ``stair.lost_edges`` (0), and ``stair.min_edge_ps`` printed.
+       ``stair.lost_edges`` (0), and ``stair.min_edge_ps`` printed: 9 to 13
+       edges, none lost, 684 ps at least, over the four corners.
    * - 18
      - Range margin of 1.6 %: 44.30 MHz at 1.40 V at ff_cold against 45.
      - minor
      - C1 grows by 4.4 %.
-     - inl bench, ``inl.f_1v40_mhz`` against 43.6 MHz at every corner and
-       at the crossings with bcs passives.
+     - inl bench, ``inl.f_1v40_mhz``: 41.0 MHz at ff_cold; 40.1 and
+       41.4 MHz at the two crossings of ss devices with bcs passives.
    * - 19
      - Sign-off cost. 191 CPU-minutes for half the specification.
      - serious
@@ -295,7 +296,8 @@ the specification and the changed plan.
        the phase lines short in the layout, and the release error is watched
        per level.
      - inl bench, ``inl.sum_release_error_mv_N`` and
-       ``inl.budget_release_pct`` at every corner.
+       ``inl.budget_release_pct`` at every corner: 0.24 to 0.37 % on the
+       schematic, 1.26 % at ss_hot on the first drawn core.
    * - 35
      - The longest run grows with a seventh level and three times the
        switching events.
@@ -314,7 +316,8 @@ the specification and the changed plan.
      - Power of two more nopgs is not budgeted: about 15 to 38 uW more.
      - serious
      - Measured at a 1.40 V rail.
-     - wake bench, ``wake.power_uw``.
+     - wake bench, ``wake.power_uw``: 258.6 uW at first, 236.9 uW with the
+       OTA's second-stage load cut from 75 to 60 um.
    * - 38
      - The offset bench clocked the switched capacitor from one clock, and
        the stair threshold and the design table used the old line.

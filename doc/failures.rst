@@ -194,3 +194,12 @@ Windup after a rail collapse
   The first window 32 clocks after the return reads 25 % of span off at
   ss_hot and 9 % at ff_cold. The vctrl clamp that must remove this is not
   built yet.
+
+Stopped runs came back at ss_cold
+  In the whole sign-off run the staircase stopped twice and the closed loop
+  once at ss_cold on a timestep too small, with the series resistance of the
+  decoupling in place. The long benches now run through a command bench that
+  runs a stopped deck again with gmin at 1e-12 S, then with looser absolute
+  tolerances, then at trtol = 1. The retried numerics are not identical: the
+  INL at ss_cold read 0.43 % after a gmin retry and 0.37 % after a trtol
+  retry.

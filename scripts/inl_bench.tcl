@@ -40,8 +40,9 @@ proc inl_bench::check_log {text name} {
 # changed at a time: gmin at ngspice's default of 1e-12 S, then looser
 # absolute tolerances, then a tighter truncation tolerance (about 1.6 times
 # the CPU). The stop comes from an unlucky coincidence of edges that moves
-# with any change of the circuit or the options, and none of the changes
-# moves a measured figure by more than the integration error.
+# with any change of the circuit or the options. The retried run is not
+# the same numerics: at ss_cold the gmin retry read the INL as 0.43 % where
+# a trtol = 1 retry had read 0.37 %.
 namespace eval inl_bench {
     variable retries {
         {.option gmin=1e-12}

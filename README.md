@@ -43,31 +43,27 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures come from the schematic (xschem leaves and the SPICE levels above them, with estimated wire loads), simulated by `signoff run signoff/hushrail.toml` as `.ci/run` calls it, on the commit that added the INL bench's 0.7 us levels. No layout is drawn yet. The last line of that run is SIGNOFF OPEN: every transistor row below is met (the stretch row of 0.2 % INL is missed at every corner, and gates nothing), and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit aec1051 (2026-12-22). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). Its wiring is still above the estimated wire loads, so the rows of `signoff/hushrail.toml` run on the core's SPICE level (see `signoff/pending`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Closed-loop INL, % of span (at most 0.5) | 0.356 | 0.485 | 0.346 | 0.430 |
-| Open-loop INL of the same ring, % of span (printed) | 15.9 | 16.2 | 15.9 | 16.1 |
-| Frequency at 1.40 V, MHz (at most 45) | 35.26 | 28.68 | 28.42 | 44.30 |
-| Smallest staircase rise, counts (at least 50) | 75 | 60 | 59 | 96 |
-| Flag delay, clocks (at most 64, at tt) | 59 | | | |
-| Staircase code against the datasheet line, mV (at most 40, at tt) | 18.2 | | | |
-| Wake-up to 1 % of the final frequency, us (at most 2) | 0.396 | 0.512 | 0.485 | 0.219 |
-| OTA phase margin, degrees (at least 60) | 72.6 | 76.3 | 75.0 | 67.2 |
-| Analog power, uW (at most 250, at tt) | 195.4 | | | |
-| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -6.2 to 19.1 | | | |
+| Closed-loop INL, % of span (at most 0.5) | 0.242 | 0.432 | 0.376 | 0.305 |
+| Open-loop INL of the same ring, % of span (printed) | 16.7 | 16.4 | 15.8 | 17.8 |
+| Frequency at 1.40 V, MHz (at most 45) | 33.03 | 27.00 | 26.82 | 41.00 |
+| Smallest staircase rise, counts (at least 50) | 69 | 57 | 54 | 88 |
+| Most ring edges in one clock (at most 14) | 10 | 9 | 9 | 13 |
+| Ring edges lost by the counter (0) | 0 | 0 | 0 | 0 |
+| Shortest time between ring edges, ps (printed) | 860 | 888 | 1026 | 684 |
+| Flag delay, clocks (at most 64, at tt) | 57 | | | |
+| Staircase code against the datasheet line, mV (at most 40, at tt) | 17.96 | | | |
+| Wake-up to 1 % of the final frequency, us (at most 2) | 0.276 | 0.359 | 0.336 | 0.220 |
+| OTA phase margin, degrees (at least 60) | 71.6 | 72.2 | 75.6 | 62.3 |
+| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 236.9 | | | |
+| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -15.7 to 8.0 | | | |
 
-The staircase codes (copy 0 / copy 16) against the datasheet line are:
+The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. At ss_cold the staircase stopped twice and the closed loop once on a timestep too small, and each was run again with a changed option, as the command benches do; the INL there read 0.43 % with gmin at 1e-12 S, where an earlier run retried at trtol = 1 had read 0.37 %. Other figures of the same run: OTA unity-gain frequency 128 MHz (ss_hot) to 331 MHz (ff_cold) and DC gain 52.7 to 58.8 dB, disabled supply current 0.001 to 0.12 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.02 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
 
-| Rail (V) | Line | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| 0.95 | 92 | 102 / 97 | 83 / 78 | 84 / 78 | 125 / 121 |
-| 1.10 | 173 | 177 / 172 | 143 / 139 | 143 / 137 | 221 / 219 |
-| 1.25 | 255 | 255 / 258 | 208 / 211 | 203 / 209 | 323 / 324 |
-| 1.40 | 336 | 339 / 334 | 274 / 272 | 273 / 270 | 426 / 423 |
-
-The slope moves with RA x C1 over the corners (about -20 % at ff_cold and +23 % at ss_hot), which the specification states before trim; the flag delay and the function row are held at tt. Other figures printed by the same run: disabled supply current 0.001 to 0.11 uA, vcm moved by at most 0.44 mV at enable, disabled ring nodes within 0.02 mV of a rail, no brown-out flag raised in the wake-up run, OTA unity-gain frequency 119 MHz (ss_hot) to 292 MHz (ff_cold) and DC gain 52.5 to 58.4 dB. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
+Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse and the staircase at eight sub-clock offsets in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`, and several crossings miss rows there too.
 
 ## Building and testing
 
@@ -83,17 +79,20 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 with X
 | `make crossings`, `make inl-dense` | runs outside CI at the crossings of the specification's ranges, and the closed loop at eleven levels (results in `doc/crossings.rst`) |
 | `make collapse`, `make stair-offsets` | the rail collapse at ss_hot and ff_cold, and the staircase at eight sub-clock offsets at ss_hot (results in `doc/runs.rst`) |
 
-`.ci/run` installs what it needs and calls `make check`.
+`.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are the run times of the same sign-off run, from the times of each run's files, with all 8 cores busy; the offset bench is 30 mismatch samples at tt. The whole `.ci/run` took 34.4 minutes of wall time (175 CPU minutes) on 8 cores.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, with 8 cores busy. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, both attempts are counted. The whole `.ci/run` took 39.7 minutes of wall time on 8 cores, and it printed 209.3 CPU minutes for all its processes.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| ota | under 1 s | 1 s | under 1 s | under 1 s |
-| inl | 26.7 min | 20.2 min | 20.3 min | 34.4 min |
-| stair | 10.8 min | 8.7 min | 8.3 min | 14.3 min |
-| wake | 7.4 min | 5.6 min | 5.6 min | 9.5 min |
-| offset | 8 s a sample, 30 samples | | | |
+| ota | under 1 s | under 1 s | under 1 s | under 1 s |
+| inl (closed + open) | 12.9 + 6.5 min | 10.2 + 5.4 min | 9.2 + 5.8 min | 16.1 + 7.4 min |
+| stair | 14.0 min | 14.6 min (three attempts) | 10.3 min | 17.6 min |
+| wake | 16.6 min | 12.8 min | 12.3 min | 21.7 min |
+| offset | 20.9 s a sample, 30 samples (10.5 min) | | | |
+| core (signoff/core.toml) | 1.1 min | | 1.6 min (ss_hot) | 1.6 min |
+
+This is over the budget of 140 CPU minutes, which leaves the model, the logic and the flow 40 of the 180 that fit CI on 2 cores, and on a machine with 2 cores the run would need about 105 minutes of its 120. The three feedback units, the power segment at a 1.40 V rail and the eight-window qualification that the wake-up run must see cost most of it. The longest runs (inl at ff_cold, 23.5 minutes, and wake at ff_cold, 21.7) are close to the 25-minute limit of a run.
 
 ## Layout of the repository
 
