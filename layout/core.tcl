@@ -645,14 +645,7 @@ foreach k {0 1 2} {
         set y1 [expr {$row_y(feedback) + [track_y $unit_info $phase]}]
         set x2 [expr {$switch_x + [slot_x $switch_info $net]}]
         set y2 [expr {$row_y(feedback) + [track_y $switch_info $net]}]
-        set level [feedback_level $i]
-        via via3 $x1 $y1
-        leg $net $x1 $y1 $level
-        via via4 $x1 $level
-        level $net $level $x1 $x2
-        via via4 $x2 $level
-        leg $net $x2 $level $y2
-        via via3 $x2 $y2
+        route $net $x1 $y1 [feedback_level $i] $x2 $y2
         incr i
     }
 }
