@@ -201,8 +201,10 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
      - Range margin of 1.6 %: 44.30 MHz at 1.40 V at ff_cold against 45.
      - minor
      - C1 grows by 4.4 %.
-     - inl bench, ``inl.f_1v40_mhz``: 41.0 MHz at ff_cold; 40.1 and
-       41.4 MHz at the two crossings of ss devices with bcs passives.
+     - inl bench, ``inl.f_1v40_mhz``: 41.0 MHz at ff_cold on the schematic
+       in the whole sign-off run; 40.1 and 41.4 MHz at the two crossings of
+       ss devices with bcs passives on the first drawn core's extraction
+       (``make crossings``).
    * - 19
      - Sign-off cost. 191 CPU-minutes for half the specification.
      - serious
@@ -316,8 +318,9 @@ the specification and the changed plan.
      - Power of two more nopgs is not budgeted: about 15 to 38 uW more.
      - serious
      - Measured at a 1.40 V rail.
-     - wake bench, ``wake.power_uw``: 258.6 uW at first, 236.9 uW with the
-       OTA's second-stage load cut from 75 to 60 um.
+     - wake bench, ``wake.power_uw`` on the schematic: 258.6 uW in a run at
+       tt with the 75 um second-stage load, 236.9 uW with 60 um in the whole
+       sign-off run.
    * - 38
      - The offset bench clocked the switched capacitor from one clock, and
        the stair threshold and the design table used the old line.
