@@ -9,6 +9,8 @@ RTL         := rtl/phase_counter.sv
 BANK        := build/cosim/phase_counter_bank.vvp
 BANK_QUICK  := build/cosim/phase_counter_bank_quick.vvp
 LOGGER      := build/cosim/edge_logger.vvp
+REPLAY      := build/cosim/phase_replay.vvp
+REPLAY_QUICK := build/cosim/phase_replay_quick.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
@@ -38,7 +40,7 @@ build/lvs/%.spice: build/netlist/%.spice
 	@mkdir -p build/lvs
 	grep -iv '^cw_' $< > $@
 
-cosim: $(BANK) $(BANK_QUICK) $(LOGGER)
+cosim: $(BANK) $(BANK_QUICK) $(LOGGER) $(REPLAY) $(REPLAY_QUICK)
 
 $(BANK): $(RTL) benches/cosim/phase_counter_bank.sv
 	@mkdir -p build/cosim
@@ -49,6 +51,17 @@ $(BANK): $(RTL) benches/cosim/phase_counter_bank.sv
 $(BANK_QUICK): $(RTL) benches/cosim/phase_counter_bank.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -P phase_counter_bank.QUALIFY_WINDOWS=1 -o $@ $^
+
+# The same bank replayed from the crossings that the staircase and wake-up
+# decks write, outside ngspice.
+REPLAY_SOURCES := $(RTL) benches/cosim/phase_counter_bank.sv benches/cosim/phase_replay.sv
+$(REPLAY): $(REPLAY_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s phase_replay -o $@ $^
+
+$(REPLAY_QUICK): $(REPLAY_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s phase_replay -P phase_replay.QUALIFY_WINDOWS=1 -o $@ $^
 
 test:
 	tclsh tests/all.tcl

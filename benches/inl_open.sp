@@ -54,27 +54,14 @@ cload14 ph14 0 28f
 
 .control
 set num_threads=1
-save v(ph0)
+save v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 tran 1n $&stop
 rusage time
 
-let starts = vector(7)
-let starts[0] = start_0
-let starts[1] = start_1
-let starts[2] = start_2
-let starts[3] = start_3
-let starts[4] = start_4
-let starts[5] = start_5
-let starts[6] = start_6
-echo "levels = 7" > inl_open.txt
-let index = 0
-while index < 7
-  let td = starts[index]
-  meas tran first when v(ph0)=$&half_vdd rise=1 td=$&td
-  meas tran last when v(ph0)=$&half_vdd rise=2 td=$&td
-  echo "first_$&index = $&first" >> inl_open.txt
-  echo "last_$&index = $&last" >> inl_open.txt
-  let index = index + 1
-end
+* phase waveforms, timed per level by the inl command bench
+set wr_singlescale
+set wr_vecnames
+wrdata open_phases.txt v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
+echo "threshold = $&half_vdd" > phases_threshold.txt
 .endc
 .end

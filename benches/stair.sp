@@ -29,14 +29,12 @@ hushrail staircase: transistor monitor and 32 phase counters
 .param t_step4={t_step3 + level_clocks*10n}
 .csparam t_stop={t_step4 + level_clocks*10n + 100n}
 .param edge=1n
+.csparam half_vdd={vdd/2}
 
 * supplies and references
-vdda vdda_src 0 {vdd}
-rdda vdda_src vdda 2
-* decoupling with its series resistance: an ideal 200 pF stopped transients
-* with "Timestep too small ... trouble with node vdda"
-cdda vdda cdda_esr 200p
-resr cdda_esr 0 0.5
+* An ideal supply: the 2 Ohm and 200 pF of the inl decks stop this deck at
+* vdda with a timestep too small.
+vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vdda ibias 10u
 rref vdda ibias 20meg
@@ -75,17 +73,17 @@ cload14 ph14 0 28f
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst 0 pwl(0 0 22n 0 22.05n {vdd})
 
-* phase counters
-adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
-.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank_quick.vvp"] delay=10p
-
 .control
 set num_threads=1
-save v(vrail) v(xdut.vctrl) v(xdut.sum)
+save v(vrail) v(xdut.vctrl) v(xdut.sum) v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 tran 1n $&t_stop
 rusage time
+
+* counter inputs, replayed into the phase counter bank after the run
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
+echo "threshold = $&half_vdd" > phases_threshold.txt
 echo "step_edge $&step_edge" > stair_steps.txt
 echo "level_clocks $&level_clocks" >> stair_steps.txt
 echo "levels 0.95 1.10 1.25 1.40" >> stair_steps.txt

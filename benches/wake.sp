@@ -9,16 +9,14 @@ hushrail wake-up: enable at 0.3 us with the rail at 1.2 V, then power at 1.40 V
 .csparam t_step=1.6u
 .csparam t_stop=3.3u
 .csparam vdd_value={vdd}
+.csparam half_vdd={vdd/2}
 .param t_enable=0.3u t_step=1.6u
 .option rshunt=1e12
 
 * supplies and references
-vdda vdda_src 0 {vdd}
-rdda vdda_src vdda 2
-* decoupling with its series resistance: an ideal 200 pF stopped transients
-* with "Timestep too small ... trouble with node vdda"
-cdda vdda cdda_esr 200p
-resr cdda_esr 0 0.5
+* An ideal supply: the 2 Ohm and 200 pF of the inl decks stop this deck at
+* vdda with a timestep too small.
+vdda vdda 0 {vdd}
 vssa vssa 0 0
 * the reference current is sensed apart, so the disabled current is the IP's own
 vref_sense vdda ref_top 0
@@ -57,17 +55,17 @@ cload14 ph14 0 28f
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
 
-* phase counters, which also log the edges of ph0
-adigital [rst en clk ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0] [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0 valid flag] bank
-.model bank d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/phase_counter_bank.vvp"] delay=10p
-
 .control
 set num_threads=1
-save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl) v(xdut.xcore.ring0) v(xdut.xcore.ring1) v(xdut.xcore.ring2) v(xdut.xcore.ring3) v(xdut.xcore.ring4) v(xdut.xcore.ring5) v(xdut.xcore.ring6) v(xdut.xcore.ring7) v(xdut.xcore.ring8) v(xdut.xcore.ring9) v(xdut.xcore.ring10) v(xdut.xcore.ring11) v(xdut.xcore.ring12) v(xdut.xcore.ring13) v(xdut.xcore.ring14)
+save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl) v(xdut.xcore.ring0) v(xdut.xcore.ring1) v(xdut.xcore.ring2) v(xdut.xcore.ring3) v(xdut.xcore.ring4) v(xdut.xcore.ring5) v(xdut.xcore.ring6) v(xdut.xcore.ring7) v(xdut.xcore.ring8) v(xdut.xcore.ring9) v(xdut.xcore.ring10) v(xdut.xcore.ring11) v(xdut.xcore.ring12) v(xdut.xcore.ring13) v(xdut.xcore.ring14) v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
 tran 1n $&t_stop
 rusage time
+
+* counter inputs, replayed into the phase counter bank after the run
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
+echo "threshold = $&half_vdd" > phases_threshold.txt
 meas tran i_disabled avg i(vdda) from=0.1u to=0.28u
 meas tran i_reference_disabled avg i(vref_sense) from=0.1u to=0.28u
 meas tran i_enabled avg i(vdda) from=2.3u to=3.3u

@@ -203,3 +203,22 @@ Stopped runs came back at ss_cold
   tolerances, then at trtol = 1. The retried numerics are not identical: the
   INL at ss_cold read 0.43 % after a gmin retry and 0.37 % after a trtol
   retry.
+
+Counter cosimulation halved the timestep
+  The staircase and wake-up decks ran the counter bank inside ngspice through
+  adc_bridge and d_cosim. ngspice lowers the truncation tolerance trtol from
+  7 to 1 in any deck that holds an XSPICE device, so these decks took twice
+  the timepoints of the same circuit alone, and at trtol = 7 with the bridges
+  in place they stopped on a timestep too small with no node named. The bank
+  drives nothing back into the circuit, so the decks now write the crossings
+  of rst, en, clk and the 15 phases, and the bank replays them in Icarus
+  after the run (``benches/cosim/phase_replay.sv``). The crossing times are
+  interpolated between timepoints instead of taken at the first timepoint
+  past the threshold.
+
+Decoupling network stopped the faster decks
+  Without the bridges, the staircase and wake-up decks at trtol = 7 stopped
+  within 0.5 us on a timestep too small at vdda, as long as vdda came through
+  2 Ohm with 200 pF and 0.5 Ohm to ground. Both decks now take vdda from an
+  ideal source. The inl decks keep the network, because their operating point
+  at ss_cold converges only with it.

@@ -3,11 +3,16 @@
 # name other decks; an open-loop deck of "-" leaves the open loop out.
 
 source [file join [file dirname [info script]] inl.tcl]
+source [file join [file dirname [info script]] crossings.tcl]
 
 namespace eval inl_bench {
-    # the open ring at the closed loop's mean vctrl runs a few % slower
+    # the open ring at the closed loop's mean vctrl runs up to 10 % slower
     variable open_slowdown 1.2
     variable open_settle 100e-9
+    # Each open level is timed from the first rising edge of any phase after
+    # its settling, to the next rising edge of that phase: at most 1/15 of a
+    # period, then one period.
+    variable open_span 1.15
 }
 
 # A deck from a committed bench, with the corner's header and netlist.
@@ -55,13 +60,14 @@ proc inl_bench::stopped {text} {
     return [expr {[string first {Timestep too small} $text] >= 0}]
 }
 
-proc inl_bench::simulate {folder deck log} {
+proc inl_bench::simulate {folder deck log {options ""}} {
     variable retries
+    if {$options eq ""} { set options $retries }
     set path [file join $folder $log]
     catch {exec ngspice -b $deck > $path 2>@1}
     set text [measure::read_text $path]
     set attempt 0
-    foreach option $retries {
+    foreach option $options {
         if {![inl_bench::stopped $text]} break
         incr attempt
         file rename -force $path [file rootname $path]_stopped$attempt.log
@@ -81,6 +87,7 @@ proc inl_bench::simulate {folder deck log} {
 proc inl_bench::open_stimulus {rows} {
     variable open_slowdown
     variable open_settle
+    variable open_span
     set lines {}
     set start 250e-9
     set index 0
@@ -91,11 +98,58 @@ proc inl_bench::open_stimulus {rows} {
         lappend lines [format ".param start_%d=%.4e" $index $start]
         lappend lines [format ".csparam start_%d=%.4e" $index $start]
         set open_period [expr {$open_slowdown * 1e-6 / $f_closed}]
-        set start [expr {$start + 2.1 * $open_period + $open_settle}]
+        set start [expr {$start + $open_span * $open_period + $open_settle}]
         incr index
     }
     lappend lines [format ".csparam stop=%.4e" [expr {$start - $open_settle}]]
     return [join $lines \n]
+}
+
+# Level start times in seconds from the open-loop stimulus lines.
+proc inl_bench::open_starts {lines} {
+    set starts {}
+    foreach line $lines {
+        if {[regexp {^\.param start_([0-9]+)=(\S+)$} $line -> index value]} {
+            if {$index != [llength $starts]} { error "inl: open-loop start_$index out of order" }
+            lappend starts $value
+        }
+    }
+    if {![llength $starts]} { error "inl: the open-loop stimulus holds no level start" }
+    return $starts
+}
+
+# One period of the open ring at each level: from the first rising edge of
+# any phase after the level's start to the next rising edge of that phase,
+# in the 'first_N = s' and 'last_N = s' lines that inl::open_levels reads.
+proc inl_bench::open_periods {events starts} {
+    set lines [list "levels = [llength $starts]"]
+    set index 0
+    foreach start $starts {
+        set start_ns [expr {1e9 * $start}]
+        set first {}
+        set last {}
+        foreach event $events {
+            lassign $event time bit level
+            if {$time <= $start_ns || $level != 1} continue
+            if {$first eq ""} {
+                lassign [list $time $bit] first phase
+            } elseif {$bit == $phase} {
+                set last $time
+                break
+            }
+        }
+        if {$last eq ""} { error "inl: open level $index has no whole period after its start" }
+        lappend lines [format "first_%d = %.6e" $index [expr {1e-9 * $first}]]
+        lappend lines [format "last_%d = %.6e" $index [expr {1e-9 * $last}]]
+        incr index
+    }
+    return $lines
+}
+
+proc inl_bench::write_open_periods {path events starts} {
+    set file [open $path w]
+    puts $file [join [inl_bench::open_periods $events $starts] \n]
+    close $file
 }
 
 proc inl_bench::main {closed_deck open_deck} {
@@ -124,6 +178,11 @@ proc inl_bench::main {closed_deck open_deck} {
     close $file
     set open_cpu [inl_bench::simulate $folder open.sp open.log]
     puts [format "cpu_open_s = %.1f" $open_cpu]
+    set threshold [measure::value [measure::read_values phases_threshold.txt] threshold]
+    set phases [crossings::read_wave open_phases.txt 15]
+    set events [crossings::events $phases $threshold {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}]
+    set starts [inl_bench::open_starts [measure::read_lines inl_vctrl.spice]]
+    inl_bench::write_open_periods inl_open.txt $events $starts
     inl::report $rows [inl::open_levels [measure::read_values inl_open.txt] $rows]
 }
 

@@ -104,11 +104,34 @@ test figures-open-short "an open loop with a level missing fails" -body {
     inl::figures [inl::closed_levels $values] {8 16}
 } -returnCodes error -match glob -result {*do not match*}
 
-test stimulus "open levels are spaced by 2.1 slowed periods and 100 ns" -body {
+test stimulus "open levels are spaced by 1.15 slowed periods and 100 ns" -body {
     set rows [inl::closed_levels $values]
     set text [inl_bench::open_stimulus $rows]
     list [regexp -inline {start_1=\S+} $text] [regexp -inline {stop=\S+} $text]
-} -result {start_1=6.0200e-07 stop=8.9100e-07}
+} -result {start_1=4.8800e-07 stop=6.9150e-07}
+
+test open-periods "a level is timed on the first phase to rise after its start" -body {
+    # phase 3 rises first after 100 ns, phase 5 next, phase 3 again 50 ns on
+    set events {{90.0 3 1} {101.0 7 0} {102.0 3 1} {110.0 5 1} {120.0 3 0}
+                {152.0 3 1} {160.0 5 1} {300.0 5 1} {320.0 2 1} {340.0 5 1}}
+    inl_bench::open_periods $events {100e-9 250e-9}
+} -result {{levels = 2} {first_0 = 1.020000e-07} {last_0 = 1.520000e-07} {first_1 = 3.000000e-07} {last_1 = 3.400000e-07}}
+
+test open-periods-short "a level without a whole period fails" -body {
+    inl_bench::open_periods {{110.0 3 1} {150.0 4 1}} {100e-9}
+} -returnCodes error -match glob -result {*no whole period*}
+
+test open-starts "level starts are read in order from the stimulus" -body {
+    inl_bench::open_starts {{.param vctrl_0=0.9} {.param start_0=2.5000e-07} {.param start_1=4.8800e-07}}
+} -result {2.5000e-07 4.8800e-07}
+
+test open-starts-order "a start out of order fails" -body {
+    inl_bench::open_starts {{.param start_1=4.8800e-07} {.param start_0=2.5000e-07}}
+} -returnCodes error -match glob -result {*out of order*}
+
+test open-starts-none "a stimulus without starts fails" -body {
+    inl_bench::open_starts {{.param vctrl_0=0.9}}
+} -returnCodes error -match glob -result {*no level start*}
 
 test log-time "the analysis time is read from a clean log" -body {
     inl_bench::check_log "No. of Data Rows : 10\nTotal analysis time (seconds) = 12.5\n" run.log
