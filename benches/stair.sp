@@ -13,15 +13,17 @@ hushrail staircase: transistor monitor and 32 phase counters
 * takes its window boundaries at input-sample edges 2 + 32*m, so the steps sit
 * 1 ns after such an edge and each 48-clock level holds one whole window of
 * copy 0 or of copy 16. The bank is built to qualify after one window, so
-* copy 31 gives its first valid flag on edge 99 and every copy is qualified
-* before the first step; the loop has settled at 1.10 V long before it.
-* The edge-count figures start at settle_edge, two windows before the first
-* step and 0.65 us after the enable, when the wake-up is over. step_offset
-* moves every step later within its clock.
-.csparam step_edge=130
+* copy k gives its first valid window on edge 68 + k. Copy 31 qualifies one
+* clock after the first step, on a window that holds a single sample of the
+* new level, so its flag delay is the same as if it had qualified before.
+* The loop has settled at 1.10 V long before the first step. The edge-count
+* figures start at settle_edge, one window before the first step and 0.65 us
+* after the enable, when the wake-up is over. step_offset moves every step
+* later within its clock.
+.csparam step_edge=98
 .csparam level_clocks=48
-.csparam settle_edge={step_edge - 64}
-.param step_edge=130 level_clocks=48 step_offset=0
+.csparam settle_edge={step_edge - 32}
+.param step_edge=98 level_clocks=48 step_offset=0
 .csparam step_offset={step_offset}
 .param t_step1={15n + step_edge*10n + 1n + step_offset}
 .param t_step2={t_step1 + level_clocks*10n}

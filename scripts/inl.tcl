@@ -23,6 +23,9 @@ proc inl::closed_levels {values} {
     if {$count < 3} { error "inl: fewer than three levels" }
     for {set index 0} {$index < $count} {incr index} {
         set row [dict create f [inl::frequency_mhz $values first_$index last_$index]]
+        if {[measure::value $values last_$index] > [measure::value $values end_$index]} {
+            error "inl: the period of level $index runs past the next rail step"
+        }
         foreach name {rail vctrl sum_mean sum_release vcm_mean vcm_release} {
             dict set row $name [measure::value $values ${name}_$index]
         }

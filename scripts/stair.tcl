@@ -271,7 +271,8 @@ proc stair::main {folder} {
     puts [format "lost_edges = %d" [stair::lost_edges $counts]]
     puts [format "min_edge_ps = %.1f" [stair::min_edge_ps $counts $settle]]
     puts [format "cpu_s = %.1f" [stair::cpu_seconds [file join $folder run.log]]]
-    puts "note: edge figures from clock edge [expr {$settle + 1}] on, two windows before the first step"
+    puts "note: edge figures from clock edge [expr {$settle + 1}] on,\
+          [expr {[dict get $steps step_edge] - $settle}] clocks before the first step"
     if {[llength $never]} { puts "note: copies that never raised the flag: $never" }
     if {[llength $early]} { puts "note: copies with the flag high before the step: $early" }
 }

@@ -3,11 +3,13 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts inl_bench.tcl]
 
-# rail, one period from 1 us, vctrl, vcm and sum all at 0.45 V
+# rail, one period from 1 us within a level that ends at 1.2 us, vctrl,
+# vcm and sum all at 0.45 V
 proc level {values index rail period vctrl} {
     dict set values rail_$index $rail
     dict set values first_$index 1e-6
     dict set values last_$index [expr {1e-6 + $period}]
+    dict set values end_$index 1.2e-6
     dict set values vctrl_$index $vctrl
     foreach name {sum_mean sum_release vcm_mean vcm_release} {
         dict set values ${name}_$index 0.45
@@ -29,6 +31,14 @@ test closed-known "frequency from one period, values per level" -body {
 test closed-backwards "a period that ends before it starts fails" -body {
     inl::closed_levels [dict replace $values last_1 0.5e-6]
 } -returnCodes error -match glob -result {*does not follow*}
+
+test closed-past-end "a period that runs past the next rail step fails" -body {
+    inl::closed_levels [dict replace $values last_2 1.25e-6]
+} -returnCodes error -match glob -result {*runs past the next rail step*}
+
+test closed-no-end "a level without its end fails" -body {
+    inl::closed_levels [dict remove $values end_1]
+} -returnCodes error -match glob -result {*no value named end_1*}
 
 test closed-order "rail levels out of order fail" -body {
     inl::closed_levels [dict replace $values rail_1 0.85]

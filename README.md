@@ -67,11 +67,11 @@ Runs outside CI are recorded with their commands and the netlists they used: the
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 with XSPICE's d_cosim and Icarus Verilog (libvvp), Magic and KLayout (for the drawn core), tclsh with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners of the specification and holds each figure to its limit; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with XSPICE's d_cosim for the rail-collapse run), Icarus Verilog, Magic and KLayout (for the drawn core), tclsh with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners of the specification and holds each figure to its limit; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf, compiles the cosimulation modules, writes the core's LVS netlists and draws the core (`layout/core.tcl` into `build/layout/core.gds`) |
+| `make` | netlists every xschem leaf, compiles the counter bank for the staircase, wake-up and collapse benches, writes the core's LVS netlists and draws the core (`layout/core.tcl` into `build/layout/core.gds`) |
 | `make check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` (`core.toml`, then `hushrail.toml`) |
 | `make test` | the measurement tests alone |
 | `make stair` | the staircase at the typical corner, with the codes and the flag delay |
@@ -102,7 +102,7 @@ This is over the budget of 140 CPU minutes, which leaves the model, the logic an
 | `layout/` | the Magic Tcl script that draws the core |
 | `spice/` | the SPICE levels above the leaves |
 | `rtl/` | the phase counter |
-| `benches/` | ngspice decks, and the SystemVerilog wrappers they cosimulate |
+| `benches/` | ngspice decks, and the SystemVerilog counter bank that replays their phases (`benches/cosim/`) |
 | `scripts/` | Tcl measurements that turn a bench's data into figures |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
