@@ -209,8 +209,8 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
      - Sign-off cost. 191 CPU-minutes for half the specification.
      - serious
      - The open ring runs apart from the closed loop at its measured vctrl,
-       each level is read over one whole period after three of its own,
-       timed from the first phase to rise, the staircase copies qualify
+       each level is read over one whole period after three of its own
+       (the open ring's from the first phase to rise), the staircase copies qualify
        after one window and the first step comes one window after the last
        copy leaves reset, and the wake-up run starts 0.3 us before the
        enable. The staircase and wake-up decks replay their counter inputs

@@ -222,3 +222,12 @@ Decoupling network stopped the faster decks
   2 Ohm with 200 pF and 0.5 Ohm to ground. Both decks now take vdda from an
   ideal source. The inl decks keep the network, because their operating point
   at ss_cold converges only with it.
+
+Closed loop read too soon after its settling
+  Timing each closed-loop level from the first phase to rise after its start,
+  instead of from ph0, let the rail step 1.35 slowest periods after the read
+  began and cut 0.52 us from the run. It also moved the read about half a
+  period closer to the step on average, and the INL rose from 0.376 to
+  0.411 % at ss_hot and read 0.465 % at ss_cold (inl bench, 2026-12-22). The
+  closed loop keeps its ph0 timing. The open ring, which has no loop to
+  settle, keeps the first-phase timing.
