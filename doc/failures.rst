@@ -226,8 +226,9 @@ Decoupling network stopped the faster decks
 Closed loop read too soon after its settling
   Timing each closed-loop level from the first phase to rise after its start,
   instead of from ph0, let the rail step 1.35 slowest periods after the read
-  began and cut 0.52 us from the run. It also moved the read about half a
-  period closer to the step on average, and the INL rose from 0.376 to
-  0.411 % at ss_hot and read 0.465 % at ss_cold (inl bench, 2026-12-22). The
-  closed loop keeps its ph0 timing. The open ring, which has no loop to
+  began and cut 0.52 us from the run. The INL rose from 0.376 to 0.411 % at
+  ss_hot and read 0.465 % at ss_cold (inl bench, 2026-12-22), most likely
+  because the read began about half a period sooner after the settling on
+  average; that cause was not isolated by a further run. The closed loop
+  keeps its ph0 timing. The open ring, which has no loop to
   settle, keeps the first-phase timing.
