@@ -8,11 +8,14 @@ source [file join [file dirname [info script]] inl_bench.tcl]
 source [file join [file dirname [info script]] crossings.tcl]
 
 # The decks that replay their counter inputs run at ngspice's trtol of 7,
-# where a stop moves with any change of the numerics. They are run again at
-# trtol 5, then 3, then 1, which costs about twice the CPU of trtol 7.
+# where they stop now and then on a timestep too small at ibias, at a time
+# that moves with any change of the numerics. A stopped deck is run again at
+# trtol 5, then with gmin at 1e-12 S, then at trtol 3, and last at trtol 1,
+# which costs about twice the CPU of trtol 7.
 namespace eval deck_bench {
     variable retries {
         {.option trtol=5}
+        {.option gmin=1e-12}
         {.option trtol=3}
         {.option trtol=1}
     }
