@@ -15,8 +15,8 @@ Every figure here comes from the schematic (xschem leaves and the SPICE
 levels above them, with junction areas and estimated wire loads), simulated
 in ngspice by ``signoff run signoff/hushrail.toml``. The core (ring, V-to-I,
 phase buffers, nopg and the switched capacitor) is drawn and passes DRC and
-LVS, but its wiring is still above the estimated loads, so the rows are not
-yet judged on its extraction (see Layout).
+LVS, but on its extraction the power and the INL at ss_hot miss their limits,
+so the rows are not yet judged on it (see Layout).
 
 Transfer
 --------
@@ -215,22 +215,36 @@ Layout
 ------
 
 The core is drawn by ``layout/core.tcl``, a Magic script that places the
-kit's own device generators: the 15 ring stages folded into two rows (stage
-k above stage 14 - k) with every phase buffer beside its stage, the V-to-I
-and the starving mirrors at the head of the ring rows, the three feedback
-units (clock buffer and nopg) in a row of their own, and the six C1 units in
-one row in one orientation with a dummy at each end, their switches between
-the units they serve. The block is 243.2 um by 53.8 um (13,119 um2). It has
-no DRC errors in the kit's KLayout deck and matches its schematic in LVS
-(``signoff run signoff/core.toml``, which also runs the core bench on the
-extraction: 0.522 pF of switched capacitance at tt, 0.470 pF at ff_cold and
-0.574 pF at ss_hot).
+kit's own device generators in rows. Each row cell has its devices in one
+row with the signal tracks over them and the rails, the enable and the
+starving biases under them, so no supply line runs beside a signal line;
+series and parallel devices share their source and drain lines, and a net
+whose contacts meet on one bar needs no track. The 15 ring stages are folded
+into two rows (stage k above stage 14 - k), all in one orientation, with
+every phase buffer in its stage's cell and every ring hop one column less
+0.7 um long on a metal5 level over the devices. The V-to-I sits at the head
+of the bottom row, beside stage 0. The ring2 buffer lies under the ring rows,
+the ring12 buffer over them and the ring7 buffer in the free top-row column.
+The six C1 units lie in one row in one orientation with a dummy at each end,
+their switches under them; the nopg of units 2 and 1 lie left and right of
+the switches and that of unit 0 under them. sum runs on its own track under
+the switches, away from the phase lines. The block is 226.3 um by 93.2 um
+(21,096 um2). It has no DRC errors in the kit's KLayout deck and matches
+its schematic in LVS (``signoff run signoff/core.toml``, which also runs the
+core bench on the extraction: 0.520 pF of switched capacitance at tt, 0.468
+pF at ff_cold and 0.571 pF at ss_hot).
 
-Its extracted wiring is still above the estimated wire loads that the
-schematic carries (ring nodes 14 to 23 fF against 10 fF, phase lines 30 to
-52 fF against 30 fF, vbp and vbn about 100 fF against 50 fF), so the rows of
-this datasheet are simulated on the schematic until the layout is
-compacted further.
+Its extracted wiring (``signoff extract signoff/core.toml core``) is at or
+near the estimated wire loads of the schematic: ring nodes 8.1 to 8.5 fF,
+and 10.3 to 11.4 fF on the three that feed a clock buffer, against 10 fF;
+phase lines 10.5 to 20.7 fF against 30 fF; feedback clocks 11.8 to 14.7 fF
+against 15 fF; vbp and vbn 52.2 and 47.7 fF against 50 fF. The nets that
+carry no estimate (the nopg, phase-buffer and NAND inner nodes and the phase
+outputs) add about 0.65 pF of wiring that switches every ring period. On
+the extraction the wake bench reads 254.9 uW at tt against 250 uW, and the
+closed loop reads 0.198 % INL at tt, 0.537 % at ss_hot and 0.439 % at ss_cold
+(``doc/runs.rst``), so the rows of this datasheet are simulated on the
+schematic with the estimates.
 
 .. image:: plots/core_layout.png
 

@@ -145,9 +145,22 @@ The first drawn core's wiring tripled the estimates
   nets on tracks above, so ring nodes carried 33 fF, phase lines 60 to
   97 fF and the nopg's inner nodes 21 to 27 fF. The non-overlap grew from
   1 ns to 3 ns at tt and the analog power to 393 uW against 229 uW on the
-  schematic. The layout was compacted (ring nodes 15 fF, phase lines 30 to
-  52 fF), and the rows stay on the core's SPICE level with estimated wire
-  loads until the wiring meets those estimates.
+  schematic. The layout was compacted in steps, last to row cells with the
+  rails and biases under the devices and joined source and drain lines
+  (ring nodes 8 to 11 fF, phase lines 10 to 21 fF), and the rows stay on the
+  core's SPICE level with estimated wire loads (next entry).
+
+The compacted core's inner nets carry no estimate
+  With every net that carries an estimated wire load at or near its
+  estimate, the extraction still read 254.9 uW at tt against 250 and 0.537 %
+  INL at ss_hot: the nopg, phase-buffer and NAND inner nodes and the phase
+  outputs, which the schematic leaves bare, add about 0.65 pF that switches
+  every ring period. Spacing their tracks took 10 uW off an earlier 264.9 uW;
+  routing the nopg's NAND and delay outputs on metal5 between the two ends of
+  the row made them heavier, not lighter. The closed-loop INL deck also
+  stopped at tt on the extraction, and on the SPICE level without wire
+  loads, with "Timestep too small ... trouble with node vdda" near 1 us, and
+  ran only on its trtol retry (``doc/runs.rst``).
 
 The drawn C1 units came out 6 % large
   The six 85.6 fF units measured 0.548 pF at tt on the extraction, 6 % above

@@ -11,7 +11,8 @@ The extracted core is the capacitance-only extraction of the drawn core that
 OTA as schematics. The layout changed several times on 2026-12-22, so each
 table names the layout that its runs used. The configurations run the core's
 SPICE level with its estimated wire loads again since commit 28cd240, and
-the runs recorded here were made before that.
+the runs recorded here were made before that, except those of the last
+section, which set the extraction for the run.
 
 Staircase at sub-clock offsets
 ------------------------------
@@ -202,3 +203,70 @@ counts against 69.6. The loop then overshoots by up to 6 counts and is within
 106.4. The codes before and after the collapse agree within 0.4 counts, so
 nothing is left once the loop has settled. This is the windup that the vctrl
 clamp is meant to remove, and the clamp has to be built.
+
+Sign-off benches on the compacted core's extraction
+---------------------------------------------------
+
+With the compacted layout the sign-off benches were run once on the core's
+capacitance-only extraction, with the core's ``[[cell]]`` in
+``signoff/hushrail.toml`` given ``layout = "build/layout/core.gds"`` and
+``parasitics = "c"`` and its SPICE level without the ``cw_`` lines (an ideal
+capacitor fails the match)::
+
+    signoff sim signoff/hushrail.toml inl --corner tt --out /tmp/h_layout_inl_tt -j 1
+    signoff sim signoff/hushrail.toml wake --corner tt --out /tmp/h_layout_wake_tt -j 1
+
+the two at once, then inl at ss_hot and ss_cold the same way, on 2026-12-22
+from 17:59 to 18:37 UTC on a shared 8-core machine, with the layout of
+``layout/core.tcl`` as committed with this section. The configuration was
+put back to the core's SPICE level with its estimated wire loads afterwards,
+because the power and the INL at ss_hot miss their limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+   * - Closed-loop INL, % of span (at most 0.5; 0.40 leaves room for mismatch)
+     - 0.198
+     - 0.537
+     - 0.439
+   * - Frequency at 1.40 V, MHz (at most 45)
+     - 33.21
+     - 26.80
+     - 27.03
+   * - Open-loop INL, % of span (printed)
+     - not finished
+     - 15.88
+     - 16.40
+   * - Analog power with the rail at 1.40 V, uW (at most 250, at tt)
+     - 254.9
+     -
+     -
+   * - Wake-up to 1 % of the final frequency, us (at most 2)
+     - 0.268
+     -
+     -
+
+At tt the closed loop stopped with "Timestep too small ... trouble with node
+vdda" near 1 us on the first run and on the gmin and tolerance retries, and
+ran through on the trtol = 1 retry; the open loop then stopped too, and its
+retry had not finished when the bench's 25 minutes ran out, so ``signoff
+sim`` gave no figure and the tt INL and frequency above were computed from
+the closed loop's ``inl_closed.txt`` by ``scripts/inl.tcl``. The same deck
+stops the same way on the core's SPICE level with no wire loads at all, and
+runs through with the estimated loads. At ss_cold the closed loop ran on its
+gmin retry. ngspice's analysis times (``rusage time``): inl at tt 53.7, 55.3
+and 93.9 s stopped and 1215.4 s for the closed loop, 50.4 s stopped for the
+open loop; wake at tt 1187.7 s; inl at ss_hot 504.0 + 301.9 s; inl at
+ss_cold 37.0 s stopped, 500.6 + 308.8 s.
+
+The release error takes most of the INL at ss_hot (0.44 of 0.54 %). The
+power is 18 uW above the schematic's 236.9 uW: the nets with estimated wire
+loads measure at or under their estimates, but the nopg, phase-buffer and
+NAND inner nodes and the phase outputs, which carry no estimate, add about
+0.65 pF of wiring that switches every ring period (the extraction of an
+earlier version of the same layout, with these nets about 0.15 pF heavier,
+read 264.9 uW).

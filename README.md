@@ -43,7 +43,7 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit aec1051 (2026-12-22). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). Its wiring is still above the estimated wire loads, so the rows of `signoff/hushrail.toml` run on the core's SPICE level (see `signoff/pending`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit aec1051 (2026-12-22). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). The compacted layout brings the nets that carry estimated wire loads to about those estimates or under them, but on its extraction the wake bench reads 254.9 uW at tt against 250 and the closed-loop INL 0.537 % at ss_hot, from wiring on nets that carry no estimate, so the rows of `signoff/hushrail.toml` run on the core's SPICE level with the estimates (see `signoff/pending`, row core_extracted, and `doc/runs.rst`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
