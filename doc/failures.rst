@@ -245,3 +245,15 @@ Closed loop read too soon after its settling
   average; that cause was not isolated by a further run. The closed loop
   keeps its ph0 timing. The open ring, which has no loop to
   settle, keeps the first-phase timing.
+
+A vctrl clamp that made the long decks stop
+  A clamp across C2 was tried: a replica of the V-to-I input device on vctrl
+  against a reference of 12 to 23 nA, gating a 2 um PMOS from vctrl to sum.
+  In ``make collapse`` it met the recovery criterion, 0.46 % of span at
+  ss_hot and 0.31 % at ff_cold against 20.07 and 6.86 % without it, and it
+  moved the phase margin by 0.3 degrees and the INL by a few hundredths of a
+  percent. But the closed loop at tt and ss_hot and the wake-up at tt then
+  stopped on a timestep too small with every retry but trtol = 1, and in
+  short decks 8 of 11 clamp variants stopped against 1 of 8 perturbed decks
+  without it. The cause was not found, so the clamp is not in the design and
+  its row stays pending.
