@@ -43,25 +43,25 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit aec1051 (2026-12-22). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). The compacted layout brings the nets that carry estimated wire loads to about those estimates or under them, but on its extraction the wake bench reads 254.9 uW at tt against 250 and the closed-loop INL 0.537 % at ss_hot, from wiring on nets that carry no estimate, so the rows of `signoff/hushrail.toml` run on the core's SPICE level with the estimates (see `signoff/pending`, row core_extracted, and `doc/runs.rst`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit 02a7c5e (2026-12-22, 20:10 to 20:40 UTC). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). The compacted layout brings the nets that carry estimated wire loads to about those estimates or under them, but on its extraction the wake bench reads 254.9 uW at tt against 250 and the closed-loop INL 0.537 % at ss_hot, from wiring on nets that carry no estimate, so the rows of `signoff/hushrail.toml` run on the core's SPICE level with the estimates (see `signoff/pending`, row core_extracted, and `doc/runs.rst`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Closed-loop INL, % of span (at most 0.5) | 0.242 | 0.432 | 0.376 | 0.305 |
 | Open-loop INL of the same ring, % of span (printed) | 16.7 | 16.4 | 15.8 | 17.8 |
 | Frequency at 1.40 V, MHz (at most 45) | 33.03 | 27.00 | 26.82 | 41.00 |
-| Smallest staircase rise, counts (at least 50) | 69 | 57 | 54 | 88 |
-| Most ring edges in one clock (at most 14) | 10 | 9 | 9 | 13 |
+| Smallest staircase rise, counts (at least 50) | 68 | 57 | 54 | 89 |
+| Most ring edges in one clock (at most 14) | 11 | 9 | 9 | 13 |
 | Ring edges lost by the counter (0) | 0 | 0 | 0 | 0 |
-| Shortest time between ring edges, ps (printed) | 860 | 888 | 1026 | 684 |
-| Flag delay, clocks (at most 64, at tt) | 57 | | | |
-| Staircase code against the datasheet line, mV (at most 40, at tt) | 17.96 | | | |
+| Shortest time between ring edges, ps (printed) | 857 | 896 | 1031 | 680 |
+| Flag delay, clocks (at most 64, at tt) | 58 | | | |
+| Staircase code against the datasheet line, mV (at most 40, at tt) | 19.89 | | | |
 | Wake-up to 1 % of the final frequency, us (at most 2) | 0.276 | 0.359 | 0.336 | 0.220 |
 | OTA phase margin, degrees (at least 60) | 71.6 | 72.2 | 75.6 | 62.3 |
-| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 236.9 | | | |
+| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 235.5 | | | |
 | Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -15.7 to 8.0 | | | |
 
-The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. At ss_cold the staircase stopped twice and the closed loop once on a timestep too small, and each was run again with a changed option, as the command benches do; the INL there read 0.43 % with gmin at 1e-12 S, where an earlier run retried at trtol = 1 had read 0.37 %. Other figures of the same run: OTA unity-gain frequency 128 MHz (ss_hot) to 331 MHz (ff_cold) and DC gain 52.7 to 58.8 dB, disabled supply current 0.001 to 0.12 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.02 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
+The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. Runs that stop on a timestep too small are run again with a changed option, as the command benches do. In this run the closed loop stopped once at ss_cold and read 0.43 % on its gmin retry (an earlier run retried at trtol = 1 had read 0.37 %), the staircase stopped twice at tt and once at ff_cold, and the wake-up once at tt. The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA unity-gain frequency 128 MHz (ss_hot) to 331 MHz (ff_cold) and DC gain 52.7 to 58.8 dB, disabled supply current 0.001 to 0.12 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.02 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
 
 Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse and the staircase at eight sub-clock offsets in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`, and several crossings miss rows there too.
 
@@ -81,18 +81,18 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, with 8 cores busy. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, both attempts are counted. The whole `.ci/run` took 39.7 minutes of wall time on 8 cores, and it printed 209.3 CPU minutes for all its processes.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, with 8 cores busy. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 29.4 minutes of wall time on 8 cores, and it printed 153.2 CPU minutes (user and system) for all its processes. The analysis times below add up to 177 minutes, more than that total, so on this busy machine ngspice's own counter runs above the user and system time that the shell reports.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | ota | under 1 s | under 1 s | under 1 s | under 1 s |
-| inl (closed + open) | 12.9 + 6.5 min | 10.2 + 5.4 min | 9.2 + 5.8 min | 16.1 + 7.4 min |
-| stair | 14.0 min | 14.6 min (three attempts) | 10.3 min | 17.6 min |
-| wake | 16.6 min | 12.8 min | 12.3 min | 21.7 min |
-| offset | 20.9 s a sample, 30 samples (10.5 min) | | | |
-| core (signoff/core.toml) | 1.1 min | | 1.6 min (ss_hot) | 1.6 min |
+| inl (closed + open) | 13.0 + 6.0 min | 10.3 + 4.9 min, and 1.1 min stopped | 9.8 + 5.0 min | 17.8 + 5.8 min |
+| stair | 19.4 min (three attempts) | 5.4 min | 4.9 min | 14.1 min (two attempts) |
+| wake | 12.0 min (two attempts) | 8.7 min | 7.9 min | 12.2 min |
+| offset | 26.0 s a sample, 30 samples (13.0 min) | | | |
+| core (signoff/core.toml) | 2.1 min | | 1.5 min (ss_hot) | 2.0 min |
 
-This is over the budget of 140 CPU minutes, which leaves the model, the logic and the flow 40 of the 180 that fit CI on 2 cores, and on a machine with 2 cores the run would need about 105 minutes of its 120. The three feedback units, the power segment at a 1.40 V rail and the eight-window qualification that the wake-up run must see cost most of it. The longest runs (inl at ff_cold, 23.5 minutes, and wake at ff_cold, 21.7) are close to the 25-minute limit of a run.
+This is still over the budget of 140 CPU minutes. The staircase and wake-up decks now replay their counter inputs into the counter bank after the run, so they run at ngspice's own truncation tolerance (trtol 7) instead of the trtol of 1 that ngspice forces on a deck with XSPICE devices, which halves a run that goes through. At trtol 7 they stop now and then on a timestep too small at ibias, mostly at tt, and the retries ate most of the saving there. The longest run, inl at ff_cold, took 23.7 minutes of wall time against the 25-minute limit of a run, so a busier or slower machine can time it out.
 
 ## Layout of the repository
 
