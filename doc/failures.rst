@@ -257,3 +257,13 @@ A vctrl clamp that made the long decks stop
   short decks 8 of 11 clamp variants stopped against 1 of 8 perturbed decks
   without it. The cause was not found, so the clamp is not in the design and
   its row stays pending.
+
+Replayed decks still stop at ibias
+  At trtol = 7 the staircase and wake-up decks stop now and then on a
+  timestep too small at ibias, most often at tt, at a time that moves with
+  any change of the options (a compliance-limited reference source stopped
+  at the same time, a capacitor on ibias moved the stop). The cause is not
+  found. The command bench runs a stopped deck again at trtol 5, with gmin at
+  1e-12 S, at trtol 3 and last at trtol 1; in the whole CI run of commit
+  02a7c5e the staircase needed three attempts at tt and two at ff_cold, and
+  the wake-up two at tt.
