@@ -1,7 +1,7 @@
 hushrail static transfer: the same core open loop at the closed loop's vctrl levels
 
 * inl_vctrl.spice, written from the closed-loop run, sets vctrl_0 to vctrl_6,
-* start_0 to start_6 (when each level is read, 100 ns after its step) and stop.
+* start_0 to start_6 (when each level is read, 60 ns after its step) and stop.
 .include inl_vctrl.spice
 .option reltol=1e-4 rshunt=1e12
 .csparam half_vdd={vdd/2}
@@ -24,10 +24,10 @@ xbias vdda vssa ibias en nbias pbias bias
 * would drive it, and sum held at vcm through the switches' own path
 * Each level is reached by a 20 ns ramp: a 1 ns step stopped the ff_cold run
 * with "Timestep too small".
-vctrl_src vctrl_src 0 pwl(0 {vctrl_0} {start_1-100n} {vctrl_0} {start_1-80n} {vctrl_1}
-+ {start_2-100n} {vctrl_1} {start_2-80n} {vctrl_2} {start_3-100n} {vctrl_2} {start_3-80n} {vctrl_3}
-+ {start_4-100n} {vctrl_3} {start_4-80n} {vctrl_4} {start_5-100n} {vctrl_4} {start_5-80n} {vctrl_5}
-+ {start_6-100n} {vctrl_5} {start_6-80n} {vctrl_6})
+vctrl_src vctrl_src 0 pwl(0 {vctrl_0} {start_1-60n} {vctrl_0} {start_1-40n} {vctrl_1}
++ {start_2-60n} {vctrl_1} {start_2-40n} {vctrl_2} {start_3-60n} {vctrl_2} {start_3-40n} {vctrl_3}
++ {start_4-60n} {vctrl_3} {start_4-40n} {vctrl_4} {start_5-60n} {vctrl_4} {start_5-40n} {vctrl_5}
++ {start_6-60n} {vctrl_5} {start_6-40n} {vctrl_6})
 rvctrl vctrl_src vctrl 1k
 cvctrl vctrl 0 1p
 vsum sum_src 0 0.45

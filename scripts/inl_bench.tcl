@@ -8,7 +8,9 @@ source [file join [file dirname [info script]] crossings.tcl]
 namespace eval inl_bench {
     # the open ring at the closed loop's mean vctrl runs up to 10 % slower
     variable open_slowdown 1.2
-    variable open_settle 100e-9
+    # 40 ns after the 20 ns ramp the ring is within 0.25 % of its frequency
+    variable open_first 150e-9
+    variable open_settle 60e-9
     # Each open level is timed from the first rising edge of any phase after
     # its settling, to the next rising edge of that phase: at most 1/15 of a
     # period, then one period.
@@ -86,10 +88,11 @@ proc inl_bench::simulate {folder deck log {options ""}} {
 # Levels and stop time of the open-loop run, from the closed-loop rows.
 proc inl_bench::open_stimulus {rows} {
     variable open_slowdown
+    variable open_first
     variable open_settle
     variable open_span
     set lines {}
-    set start 250e-9
+    set start $open_first
     set index 0
     foreach row $rows {
         set vctrl [dict get $row vctrl]

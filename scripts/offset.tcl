@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval offset {
     variable ra 80e3
-    variable c2 1.7e-12
+    variable c2 1.85e-12
 }
 
 proc offset::rail_mv {values} {

@@ -114,11 +114,11 @@ test figures-open-short "an open loop with a level missing fails" -body {
     inl::figures [inl::closed_levels $values] {8 16}
 } -returnCodes error -match glob -result {*do not match*}
 
-test stimulus "open levels are spaced by 1.15 slowed periods and 100 ns" -body {
+test stimulus "open levels start at 150 ns and are spaced by 1.15 slowed periods and 60 ns" -body {
     set rows [inl::closed_levels $values]
     set text [inl_bench::open_stimulus $rows]
     list [regexp -inline {start_1=\S+} $text] [regexp -inline {stop=\S+} $text]
-} -result {start_1=4.8800e-07 stop=6.9150e-07}
+} -result {start_1=3.4800e-07 stop=5.1150e-07}
 
 test open-periods "a level is timed on the first phase to rise after its start" -body {
     # phase 3 rises first after 100 ns, phase 5 next, phase 3 again 50 ns on

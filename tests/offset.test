@@ -6,12 +6,12 @@ source [file join $root scripts offset.tcl]
 test falling-vctrl "vctrl falling means current into sum, a positive rail offset" -body {
     format %.4f [offset::rail_mv [dict create t_first 0.3e-6 t_second 1.3e-6 \
                                       vctrl_first 0.70 vctrl_second 0.69]]
-} -result 1.3600
+} -result 1.4800
 
 test rising-vctrl "vctrl rising gives a negative rail offset" -body {
     format %.4f [offset::rail_mv [dict create t_first 0.3e-6 t_second 0.8e-6 \
                                       vctrl_first 0.69 vctrl_second 0.70]]
-} -result -2.7200
+} -result -2.9600
 
 test windows-swapped "windows out of order fail" -body {
     offset::rail_mv [dict create t_first 1.3e-6 t_second 0.3e-6 vctrl_first 0.7 vctrl_second 0.7]
