@@ -267,3 +267,32 @@ Replayed decks still stop at ibias
   1e-12 S, at trtol 3 and last at trtol 1; in the whole CI run of commit
   02a7c5e the staircase needed three attempts at tt and two at ff_cold, and
   the wake-up two at tt.
+
+  Further runs by hand on the staircase and wake-up decks at tt (ngspice 45,
+  2026-12-22) narrowed it down without finding the cause. A stop is exactly
+  reproducible: the staircase deck stopped at 2.32561 us in every run with
+  the same options. The named node is not where the trouble is. It is the
+  first node of the deck that no source holds (vdda in the inl decks), and
+  with the enable switch of the bias block replaced by a resistor, 1 pF on
+  ibias, no rshunt, gmin at 1e-13 S, vntol at 1e-7 V, ngspice's KLU solver,
+  no bench clock, or a pivot ratio of 1e-2, the decks still stopped, at
+  other times and once at another node (enb). Pausing the transient at or
+  just before the last good timepoint and resuming it always got past that
+  stop, so the failure lies in ngspice's step history and not in the
+  circuit's state. A retry built on that (pause and resume before each stop
+  so far) was tried and dropped: the wake-up deck at tt then stopped again
+  at 0.84 and 1.69 us, about once a microsecond of enabled time, and the
+  retries cost as much as the trtol 5 retry they would replace. The ladder
+  of changed options stays.
+
+Open ring settling after each vctrl step
+  The open ring was given 80 ns after each 20 ns vctrl ramp. With 20 ns the
+  level after the first large step read 1.1 % slow at tt, and with 40 ns
+  0.25 % slow, the other levels within 0.05 % (open-loop INL 16.76 % against
+  16.72 %). The bench now settles 40 ns, which is a quarter less simulated
+  time for a figure that is only printed.
+
+Offset read with the old C2
+  The offset measurement turned the drift of vctrl into rail millivolts with
+  C2 at 1.7 pF after C2 had become 1.85 pF, so it read 8 % low. It now uses
+  1.85 pF.
