@@ -279,11 +279,17 @@ Replayed decks still stop at ibias
   other times and once at another node (enb). Pausing the transient at or
   just before the last good timepoint and resuming it always got past that
   stop, so the failure lies in ngspice's step history and not in the
-  circuit's state. A retry built on that (pause and resume before each stop
-  so far) was tried and dropped: the wake-up deck at tt then stopped again
-  at 0.84 and 1.69 us, about once a microsecond of enabled time, and the
-  retries cost as much as the trtol 5 retry they would replace. The ladder
-  of changed options stays.
+  circuit's state. For the replayed decks a retry built on that (pause and
+  resume before each stop so far) was tried and dropped: the wake-up deck
+  at tt then stopped again at 0.84 and 1.69 us, about once a microsecond of
+  enabled time, and the retries cost as much as the trtol 5 retry they would
+  replace, so their ladder of changed options stays. The inl decks stop far
+  less often, and there the pause and resume is now the first retry, because
+  it keeps the run's own options. The closed loop at ss_cold, which stopped
+  at 1.49 us, read 0.380 % INL resumed (458 s) against 0.432 % on the gmin
+  retry of the CI run of commit 02a7c5e (682 s with the stopped run), and
+  0.381 % at reltol 1e-5 (902 s), so most of the difference was the gmin
+  change and not the circuit.
 
 Open ring settling after each vctrl step
   The open ring was given 80 ns after each 20 ns vctrl ramp. With 20 ns the

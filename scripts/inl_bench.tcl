@@ -43,19 +43,43 @@ proc inl_bench::check_log {text name} {
     return $seconds
 }
 
-# A run that stops with "Timestep too small" is run again with one option
-# changed at a time: gmin at ngspice's default of 1e-12 S, then looser
-# absolute tolerances, then a tighter truncation tolerance (about 1.6 times
-# the CPU). The stop comes from an unlucky coincidence of edges that moves
-# with any change of the circuit or the options. The retried run is not
-# the same numerics: at ss_cold the gmin retry read the INL as 0.43 % where
-# a trtol = 1 retry had read 0.37 %.
+# A run that stops with "Timestep too small" is run again. The stop comes
+# from ngspice's step history, not from the circuit: paused at or shortly
+# before the stop and resumed, a run goes on. So the first retry keeps the
+# options, pauses the transient 1 ns before the stop and resumes it, which
+# costs the time up to the stop and keeps the numerics of the first run.
+# After that one option is changed at a time: gmin at ngspice's default of
+# 1e-12 S, then looser absolute tolerances, then a tighter truncation
+# tolerance (about 1.6 times the CPU). Those are not the same numerics: at
+# ss_cold the gmin retry read the INL as 0.43 % where the resumed run read
+# 0.38 %, as did a run at reltol 1e-5.
 namespace eval inl_bench {
     variable retries {
+        resume
         {.option gmin=1e-12}
         {.option abstol=1e-11 vntol=2e-6}
         {.option trtol=1}
     }
+    variable pause_before 1e-9
+}
+
+# Time in seconds at which a stopped run gave up.
+proc inl_bench::stop_time {text} {
+    if {![regexp {Timestep too small; time = ([0-9.eE+-]+)} $text -> time]
+        || ![string is double -strict $time]} {
+        error "inl: no stop time in the log"
+    }
+    return $time
+}
+
+# The deck with its one transient paused shortly before the given time and
+# resumed there.
+proc inl_bench::paused_deck {lines pause} {
+    variable pause_before
+    set index [lsearch -all -regexp $lines {^\s*tran\s}]
+    if {[llength $index] != 1} { error "inl: the deck needs exactly one tran line to pause" }
+    set stop [format "stop when time > %.6e" [expr {$pause - $pause_before}]]
+    return [lreplace $lines $index $index $stop [lindex $lines $index] "delete all" resume]
 }
 
 proc inl_bench::stopped {text} {
@@ -72,13 +96,20 @@ proc inl_bench::simulate {folder deck log {options ""}} {
     foreach option $options {
         if {![inl_bench::stopped $text]} break
         incr attempt
+        set lines [measure::read_raw $deck]
+        if {$option eq "resume"} {
+            set lines [inl_bench::paused_deck $lines [inl_bench::stop_time $text]]
+            set note "paused 1 ns before the stop and resumed"
+        } else {
+            set lines [linsert $lines 3 $option]
+            set note "run again with $option"
+        }
         file rename -force $path [file rootname $path]_stopped$attempt.log
         set retry [file rootname $deck]_retry$attempt.sp
-        set lines [measure::read_raw $deck]
         set file [open $retry w]
-        puts $file [join [linsert $lines 3 $option] \n]
+        puts $file [join $lines \n]
         close $file
-        puts "note: [file tail $deck] stopped with a timestep too small; run again with $option"
+        puts "note: [file tail $deck] stopped with a timestep too small; $note"
         catch {exec ngspice -b $retry > $path 2>@1}
         set text [measure::read_text $path]
     }

@@ -160,4 +160,20 @@ test stopped-found "a stopped run is recognised" -body {
         [inl_bench::stopped "Total analysis time (seconds) = 12.5"]
 } -result {1 0}
 
+test stop-time "the stop time is read from the log" -body {
+    inl_bench::stop_time {doAnalyses: TRAN:  Timestep too small; time = 2.32561e-06, timestep = 1.25e-21: trouble with node "ibias"}
+} -result 2.32561e-06
+
+test stop-time-missing "a log with no stop time fails" -body {
+    inl_bench::stop_time "Total analysis time (seconds) = 12.5"
+} -returnCodes error -match glob -result {*no stop time*}
+
+test paused-deck-one "one stop: pause 1 ns before it, then resume" -body {
+    inl_bench::paused_deck {title .control {tran 1n 3u} {rusage time}} {2.5e-6}
+} -result {title .control {stop when time > 2.499000e-06} {tran 1n 3u} {delete all} resume {rusage time}}
+
+test paused-deck-no-tran "a deck without its tran line fails" -body {
+    inl_bench::paused_deck {.control {op} .endc} {1e-6}
+} -returnCodes error -match glob -result {*exactly one tran*}
+
 cleanupTests
