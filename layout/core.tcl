@@ -383,12 +383,20 @@ proc track_y {info net} { return [dict get [dict get $info tracks] $net] }
 # differs from the others only where those two gates meet a track.
 # The NAND's output devices and the buffer's input gates face each other across the n-to-p
 # boundary, where the ring legs land, so the ring node's own wire is a few microns long. The
-# 4 um starving PMOS is drawn as two 2 um devices to keep the row low.
+# buffer's other two inverters face each other across a second boundary at the left end, where
+# the phase output leaves; their well starts 0.15 um in to keep the NWell space (NW.b) to the
+# stage on the left. The 4 um starving PMOS is drawn as two 2 um devices to keep the row low.
 proc stage_devices {enable} {
     return [list \
+        {slots ph ph} \
+        {gap 0.15} \
+        {ntap vdda} \
+        {p 1.2 0.13 ph mid2 vdda} \
+        {p 0.6 0.13 vdda mid1 mid2} \
+        {gap 0.9} \
         {ptap vssa} \
-        {n 1 0.13 ph mid2 vssa} \
-        {n 0.3 0.13 vssa mid1 mid2} \
+        {n 0.3 0.13 mid2 mid1 vssa} \
+        {n 0.6 0.13 vssa mid2 ph} \
         {n 2 0.26 vssa vbn nb} \
         [list n 0.6 0.13 nb $enable x] \
         {n 0.6 0.13 x in out} \
@@ -400,9 +408,6 @@ proc stage_devices {enable} {
         [list p 1 0.13 vp $enable out] \
         {p 2 0.26 vdda vbp vp} \
         {p 2 0.26 vp vbp vdda} \
-        {p 0.6 0.13 mid2 mid1 vdda} \
-        {slots ph ph} \
-        {p 2 0.13 vdda mid2 ph} \
         {ntap vdda}]
 }
 
@@ -428,14 +433,14 @@ set stage_width [dict get $stage_info width]
 # The input gates face each other across the n-to-p boundary, where the tap from the ring lands,
 # the input is the track nearest the devices, and mid1 lies under the row as in the stages.
 set clock_n {
-    {n 1 0.13 fbclk mid2 vssa}
+    {n 0.6 0.13 fbclk mid2 vssa}
     {n 0.3 0.13 vssa mid1 mid2}
     {n 0.3 0.13 vssa ckin mid1}
 }
 set clock_p {
     {p 0.6 0.13 mid1 ckin vdda}
     {p 0.6 0.13 vdda mid1 mid2}
-    {p 2 0.13 vdda mid2 fbclk}
+    {p 1.2 0.13 vdda mid2 fbclk}
 }
 set clock_above {ckin - mid2 - fbclk}
 set clock_below {vdda - mid1 - vssa}
@@ -483,65 +488,90 @@ set bias_above {vctrl - ibias - pf enb sp}
 set bias_info [row_cell vi $bias_devices $bias_above $ring_below {vbn> vbp> vdda vssa en} $ring_rowtop]
 
 # feedback unit: non-overlapping clock generator
-# The clock inverters and the two NANDs sit at one end, and the phase drivers, their inverters
-# and the delay inverters at the other, where the n and p drivers face each other across the
-# phase ports; so each phase line spans a few devices, and the phase tracks alternate with
-# tracks that only the NAND end uses. The 2-finger drivers are drawn as two devices.
-set unit_logic_n {
+# The gates are placed in signal order, each as an n and p group facing its neighbour across an
+# n-to-p boundary, with neighbouring groups mirrored so that wells and substrate zones alternate:
+# clock inverters, NAND1, the phi2 delay, the phi1 driver, the phase ports, the phi2 driver, the
+# phi1 delay and NAND2. Every inner node but ckb then spans a few devices and fits one of six
+# short tracks; ckb runs the length of the unit to NAND2.
+set unit_devices {
+    {ptap vssa}
     {n 0.5 0.13 ckb fbclk vssa}
-    {n 0.5 0.13 ck ckb vssa}
+    {n 0.5 0.13 vssa ckb ck}
+    {slots fbclk}
+    {gap 0.9}
+    {p 1 0.13 ck ckb vdda}
+    {p 1 0.13 vdda fbclk ckb}
+    {p 1 0.13 y1 ck vdda}
+    {p 1 0.13 vdda en y1}
+    {p 1 0.13 y1 q2 vdda}
+    {ntap vdda}
+    {gap 0.9}
+    {ptap vssa}
     {n 1 0.13 y1 ck g1x1}
     {n 1 0.13 g1x1 en g1x2}
     {n 1 0.13 g1x2 q2 vssa}
+    {n 0.5 0.2 vssa d2 q2}
+    {n 0.5 0.2 d2 phi2b vssa}
+    {gap 0.9}
+    {p 1 0.2 d2 phi2b vdda}
+    {p 1 0.2 vdda d2 q2}
+    {p 2 0.13 phi1 y1 vdda}
+    {p 2 0.13 vdda y1 phi1}
+    {p 2 0.13 phi1b phi1 vdda}
+    {ntap vdda}
+    {gap 0.9}
+    {ptap vssa}
+    {n 1 0.13 phi1b phi1 vssa}
+    {n 1 0.13 vssa y1 phi1}
+    {n 1 0.13 phi1 y1 vssa}
+    {slots phi1 phi1b phi2 phi2b}
+    {gap 2.3}
+    {n 1 0.13 vssa y2 phi2}
+    {n 1 0.13 phi2 y2 vssa}
+    {n 1 0.13 vssa phi2 phi2b}
+    {ptap vssa}
+    {gap 0.9}
+    {p 2 0.13 phi2b phi2 vdda}
+    {p 2 0.13 vdda y2 phi2}
+    {p 2 0.13 phi2 y2 vdda}
+    {p 1 0.2 vdda phi1b d1}
+    {p 1 0.2 q1 d1 vdda}
+    {ntap vdda}
+    {gap 0.9}
+    {ptap vssa}
+    {n 0.5 0.2 q1 d1 vssa}
+    {n 0.5 0.2 vssa phi1b d1}
     {n 1 0.13 y2 ckb g2x1}
     {n 1 0.13 g2x1 en g2x2}
     {n 1 0.13 g2x2 q1 vssa}
-}
-set unit_logic_p {
-    {p 1 0.13 ckb fbclk vdda}
-    {p 1 0.13 ck ckb vdda}
-    {p 1 0.13 y1 ck vdda}
-    {p 1 0.13 y1 en vdda}
-    {p 1 0.13 y1 q2 vdda}
-    {p 1 0.13 y2 ckb vdda}
-    {p 1 0.13 y2 en vdda}
+    {gap 0.9}
     {p 1 0.13 y2 q1 vdda}
+    {p 1 0.13 vdda en y2}
+    {p 1 0.13 y2 ckb vdda}
+    {ntap vdda}
 }
-# drivers from the outer end to the phase ports
-set unit_drive_n {
-    {n 0.5 0.5 q2 d2 vssa}
-    {n 0.5 0.5 q1 d1 vssa}
-    {n 0.5 0.5 d2 phi2b vssa}
-    {n 1 0.13 phi2 y2 vssa}
-    {n 1 0.13 phi2 y2 vssa}
-    {n 1 0.13 phi2b phi2 vssa}
-    {n 0.5 0.5 d1 phi1b vssa}
-    {n 1 0.13 phi1 y1 vssa}
-    {n 1 0.13 phi1 y1 vssa}
-    {n 1 0.13 phi1b phi1 vssa}
+# The unit right of the switches is the same row mirrored, with each device's drain and source
+# swapped so that neighbours still join, and its ports in mirrored order ahead of their room.
+proc mirror_row {devices} {
+    set mirrored {}
+    foreach entry [lreverse $devices] {
+        if {[lindex $entry 0] in {n p}} {
+            lassign $entry kind w l d gate s
+            set entry [list $kind $w $l $s $gate $d]
+        } elseif {[lindex $entry 0] eq "slots"} {
+            set entry [concat slots [lreverse [lrange $entry 1 end]]]
+        }
+        # the room that follows a port zone stays after it
+        if {[lindex $entry 0] eq "slots" && [lindex $mirrored end 0] eq "gap"} {
+            set mirrored [linsert $mirrored end-1 $entry]
+        } else {
+            lappend mirrored $entry
+        }
+    }
+    return $mirrored
 }
-set unit_drive_p {
-    {p 1 0.5 q2 d2 vdda}
-    {p 1 0.5 q1 d1 vdda}
-    {p 1 0.5 d2 phi2b vdda}
-    {p 2 0.13 phi2 y2 vdda}
-    {p 2 0.13 phi2 y2 vdda}
-    {p 2 0.13 phi2b phi2 vdda}
-    {p 1 0.5 d1 phi1b vdda}
-    {p 2 0.13 phi1 y1 vdda}
-    {p 2 0.13 phi1 y1 vdda}
-    {p 2 0.13 phi1b phi1 vdda}
-}
-set phase_slots {slots phi1 phi1b phi2 phi2b}
-# ports toward the right end (the units left of and under the switches), and the mirror order
-# toward the left (the unit right of them)
-set unit_devices [concat {{ptap vssa}} $unit_logic_n {{slots fbclk} {gap 1.0} {ntap vdda}} $unit_logic_p \
-    {{ntap vdda} {gap 0.9} {ptap vssa}} $unit_drive_n [list $phase_slots {gap 0.9}] \
-    [lreverse $unit_drive_p] {{ntap vdda}}]
-set unit_left_devices [concat {{ntap vdda}} $unit_drive_p [list $phase_slots {gap 0.9}] \
-    [lreverse $unit_drive_n] {{ptap vssa} {gap 0.9} {ntap vdda}} [lreverse $unit_logic_p] \
-    {{ntap vdda} {gap 0.9} {slots fbclk}} [lreverse $unit_logic_n] {{ptap vssa}}]
-set unit_above {phi1/g1x1 ck phi1b/g1x2 ckb phi2/g2x1 fbclk phi2b/g2x2 - d1 - d2 - y1 - y2 - q1 - q2}
+set unit_left_devices [mirror_row $unit_devices]
+set unit_above {y1/y2 phi1/phi2 q2/phi1b ck/phi2b/q1 fbclk/d2/d1 ckb}
 set feedback_below {vssa vdda - - - en}
 set unit_info [row_cell feedback $unit_devices $unit_above $feedback_below {en vdda vssa} 3.0]
 set unit_left_info [row_cell feedback_left $unit_left_devices $unit_above $feedback_below {en vdda vssa} 3.0]
@@ -829,8 +859,10 @@ proc phase_level {i} {
     global row_y
     return [expr {$row_y(feedback) + 3.3 - $i * 0.9}]
 }
+# A phase and its complement switch together in opposite directions, so their levels are not
+# neighbours.
 foreach k [list $unit_left $unit_right] {
-    foreach phase {phi1 phi1b phi2 phi2b} i {0 1 2 3} {
+    foreach phase {phi1 phi2 phi1b phi2b} i {0 1 2 3} {
         set net ${phase}_$k
         set x1 [expr {$unit_x($k) + [slot_x $unit_cell($k) $phase]}]
         set y1 [expr {$unit_y($k) + [track_y $unit_info $phase]}]
@@ -880,7 +912,7 @@ dict for {net ys} $spine_span {
     vwire m4 $x $y1 $y2 $w
     label_at $net m4 $x $y1
 }
-foreach net {vbn vbp} dx {0.3 1.0} {
+foreach net {vbn vbp} dx {2.6 3.3} {
     set x [expr {$column_x(0) + $dx}]
     set y1 [expr {$row_y(bottom) + [track_y $stage_info $net]}]
     set y2 [expr {$row_y(top) + [track_y $stage_info $net]}]

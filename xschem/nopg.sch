@@ -138,45 +138,45 @@ C {lab_pin.sym} 440 670 0 1 {name=l55 lab=vssa}
 C {lab_pin.sym} 440 640 0 1 {name=l56 lab=vssa}
 T {drives the 4u dummies and the
 delay line} 360 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 640 0 0 {name=MPdl1_1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 640 0 0 {name=MPdl1_1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 860 610 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} 820 640 0 0 {name=l58 lab=phi1b}
 C {lab_pin.sym} 860 670 0 1 {name=l59 lab=d1_1}
 C {lab_pin.sym} 860 640 0 1 {name=l60 lab=vdda}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 780 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 640 0 0 {name=MNdl1_1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 640 0 0 {name=MNdl1_1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1280 610 0 1 {name=l61 lab=d1_1}
 C {lab_pin.sym} 1240 640 0 0 {name=l62 lab=phi1b}
 C {lab_pin.sym} 1280 670 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1280 640 0 1 {name=l64 lab=vssa}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 1200 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 640 0 0 {name=MPdl1_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 640 0 0 {name=MPdl1_2 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1700 610 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1660 640 0 0 {name=l66 lab=d1_1}
 C {lab_pin.sym} 1700 670 0 1 {name=l67 lab=q1}
 C {lab_pin.sym} 1700 640 0 1 {name=l68 lab=vdda}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 1620 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MNdl1_2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MNdl1_2 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2120 610 0 1 {name=l69 lab=q1}
 C {lab_pin.sym} 2080 640 0 0 {name=l70 lab=d1_1}
 C {lab_pin.sym} 2120 670 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 2120 640 0 1 {name=l72 lab=vssa}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 2040 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPG2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -268,43 +268,43 @@ C {lab_pin.sym} 1280 1310 0 1 {name=l111 lab=vssa}
 C {lab_pin.sym} 1280 1280 0 1 {name=l112 lab=vssa}
 T {drives the 4u dummies and the
 delay line} 1200 1325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1280 0 0 {name=MPdl2_1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1280 0 0 {name=MPdl2_1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1700 1250 0 1 {name=l113 lab=vdda}
 C {lab_pin.sym} 1660 1280 0 0 {name=l114 lab=phi2b}
 C {lab_pin.sym} 1700 1310 0 1 {name=l115 lab=d2_1}
 C {lab_pin.sym} 1700 1280 0 1 {name=l116 lab=vdda}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 1620 1325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1280 0 0 {name=MNdl2_1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1280 0 0 {name=MNdl2_1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2120 1250 0 1 {name=l117 lab=d2_1}
 C {lab_pin.sym} 2080 1280 0 0 {name=l118 lab=phi2b}
 C {lab_pin.sym} 2120 1310 0 1 {name=l119 lab=vssa}
 C {lab_pin.sym} 2120 1280 0 1 {name=l120 lab=vssa}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 2040 1325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPdl2_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPdl2_2 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 1570 0 1 {name=l121 lab=vdda}
 C {lab_pin.sym} -20 1600 0 0 {name=l122 lab=d2_1}
 C {lab_pin.sym} 20 1630 0 1 {name=l123 lab=q2}
 C {lab_pin.sym} 20 1600 0 1 {name=l124 lab=vdda}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} -60 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MNdl2_2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MNdl2_2 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 440 1570 0 1 {name=l125 lab=q2}
 C {lab_pin.sym} 400 1600 0 0 {name=l126 lab=d2_1}
 C {lab_pin.sym} 440 1630 0 1 {name=l127 lab=vssa}
 C {lab_pin.sym} 440 1600 0 1 {name=l128 lab=vssa}
-T {L=0.5u sets the non-overlap, 0.5 to
-1.2 ns with drawn wires; the next
+T {L=0.2u sets the non-overlap, 0.5 ns
+at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 360 1645 0 0 0.2 0.2 {}

@@ -41,17 +41,17 @@ C {lab_pin.sym} 1240 0 0 0 {name=l_M4_g lab=mid1}
 C {lab_pin.sym} 1280 30 0 0 {name=l_M4_d lab=mid2}
 C {lab_pin.sym} 1280 0 0 1 {name=l_M4_b lab=vdda}
 T {twice M3} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 20 170 0 0 {name=l_M5_d lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l_M5_g lab=mid2}
 C {lab_pin.sym} 20 230 0 0 {name=l_M5_s lab=vssa}
 C {lab_pin.sym} 20 200 0 1 {name=l_M5_b lab=vssa}
-T {drives 28 fF in under 0.3 ns} 80 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {drives 28 fF and its wire in 0.28 ns at tt} 80 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=M6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 440 170 0 0 {name=l_M6_s lab=vdda}
 C {lab_pin.sym} 400 200 0 0 {name=l_M6_g lab=mid2}
 C {lab_pin.sym} 440 230 0 0 {name=l_M6_d lab=out}
