@@ -15,8 +15,9 @@ Every figure here comes from the schematic (xschem leaves and the SPICE
 levels above them, with junction areas and estimated wire loads), simulated
 in ngspice by ``signoff run signoff/hushrail.toml``. The core (ring, V-to-I,
 phase buffers, nopg and the switched capacitor) is drawn and passes DRC and
-LVS, but on its extraction the power and the INL at ss_hot miss their limits,
-so the rows are not yet judged on it (see Layout).
+LVS, and its extraction meets the power and INL rows at the corners where it
+was run, but not every bench has been run on it, so the rows are not yet
+judged on it (see Layout).
 
 Transfer
 --------
@@ -222,29 +223,39 @@ series and parallel devices share their source and drain lines, and a net
 whose contacts meet on one bar needs no track. The 15 ring stages are folded
 into two rows (stage k above stage 14 - k), all in one orientation, with
 every phase buffer in its stage's cell and every ring hop one column less
-0.7 um long on a metal5 level over the devices. The V-to-I sits at the head
+0.7 um long on a metal5 level over the devices. In each stage the NAND's
+output devices and the buffer's input inverter face each other across one
+n-to-p boundary, where the ring node lands, and the buffer's other two
+inverters across a second one at the cell's left end, where the phase output
+leaves. The V-to-I sits at the head
 of the bottom row, beside stage 0. The ring2 buffer lies under the ring rows,
 the ring12 buffer over them and the ring7 buffer in the free top-row column.
 The six C1 units lie in one row in one orientation with a dummy at each end,
 their switches under them; the nopg of units 2 and 1 lie left and right of
-the switches and that of unit 0 under them. sum runs on its own track under
-the switches, away from the phase lines. The block is 226.3 um by 93.2 um
-(21,096 um2). It has no DRC errors in the kit's KLayout deck and matches
-its schematic in LVS (``signoff run signoff/core.toml``, which also runs the
-core bench on the extraction: 0.520 pF of switched capacitance at tt, 0.468
-pF at ff_cold and 0.571 pF at ss_hot).
+the switches and that of unit 0 under them. Each nopg row holds its gates in
+signal order as n and p groups that face each other across alternate
+boundaries (clock inverters, NAND1, the phi2 delay, the phi1 driver, the
+phase ports, the phi2 driver, the phi1 delay, NAND2), so its inner nodes use
+six short tracks. sum runs on its own track under the switches, away from
+the phase lines. The block is 237.9 um by 83.6 um (19,877 um2). It has no
+DRC errors in the kit's KLayout deck and matches its schematic in LVS
+(``signoff run signoff/core.toml``, which also runs the core bench on the
+extraction: 0.517 pF of switched capacitance at tt, 0.464 pF at ff_cold and
+0.570 pF at ss_hot).
 
-Its extracted wiring (``signoff extract signoff/core.toml core``) is at or
-near the estimated wire loads of the schematic: ring nodes 8.1 to 8.5 fF,
-and 10.3 to 11.4 fF on the three that feed a clock buffer, against 10 fF;
-phase lines 10.5 to 20.7 fF against 30 fF; feedback clocks 11.8 to 14.7 fF
-against 15 fF; vbp and vbn 52.2 and 47.7 fF against 50 fF. The nets that
-carry no estimate (the nopg, phase-buffer and NAND inner nodes and the phase
-outputs) add about 0.65 pF of wiring that switches every ring period. On
-the extraction the wake bench reads 254.9 uW at tt against 250 uW, and the
-closed loop reads 0.198 % INL at tt, 0.537 % at ss_hot and 0.439 % at ss_cold
-(``doc/runs.rst``), so the rows of this datasheet are simulated on the
-schematic with the estimates.
+The estimated wire loads of the schematic come from its extraction
+(``signoff extract signoff/core.toml core``): ring nodes 8.1 to 8.5 fF, and
+10.3 to 11.6 fF on the three that feed a clock buffer, against 10 fF; phase
+lines 14.0 to 19.3 fF against 20 fF; feedback clocks 10.9 to 14.8 fF against
+15 fF; phase outputs 5.5 to 6.8 fF against 7 fF; vbp and vbn 52.8 and
+48.9 fF against 50 fF. The leaves carry the inner nodes' wiring (nopg 6 to
+15 fF a node, phase buffer 3.5 and 3.9 fF, the NAND's vp 3 fF). On the
+extraction the wake bench reads 243.1 uW at tt, and the closed loop reads
+0.239 % INL at tt, 0.395 % at ss_hot and 0.405 % at ss_cold
+(``doc/runs.rst``). The inl bench at ff_cold did not finish on it within
+its 25 minutes, and the staircase and offset benches have not been run on
+it, so the rows of this datasheet are simulated on the schematic with the
+estimates.
 
 .. image:: plots/core_layout.png
 

@@ -298,12 +298,13 @@ the specification and the changed plan.
        non-overlap. At ss_hot and 1.40 V about 5 ns remain, and a residue of
        2 to 3 mV at release costs up to 0.4 % of INL if sum overshoots.
      - serious
-     - The non-overlap is kept short (nopg delay devices at L = 0.5 um) and
+     - The non-overlap is kept short (nopg delay devices at L = 0.2 um) and
        the phase lines short in the layout, and the release error is watched
        per level.
      - inl bench, ``inl.sum_release_error_mv_N`` and
        ``inl.budget_release_pct`` at every corner: 0.24 to 0.37 % on the
-       schematic, 1.26 % at ss_hot on the first drawn core.
+       schematic, 1.26 % at ss_hot on the first drawn core, 0.345 % at
+       ss_hot on the reworked core's extraction.
    * - 35
      - The longest run grows with a seventh level and three times the
        switching events.

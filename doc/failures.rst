@@ -267,3 +267,34 @@ Replayed decks still stop at ibias
   1e-12 S, at trtol 3 and last at trtol 1; in the whole CI run of commit
   02a7c5e the staircase needed three attempts at tt and two at ff_cold, and
   the wake-up two at tt.
+
+Phase buffer well too close to the next stage's
+  Moving the phase buffer's second and output inverters to the left end of
+  the stage cell put their NWell 0.55 um from the well at the right end of
+  the stage (or V-to-I) on the left, under the 0.62 um of NW.b, at 14 places.
+  The stage's well now starts 0.15 um further in.
+
+Regrouped nopg lengthened its phase lines
+  Placing the nopg's gates in signal order, with the phase ports between the
+  two drivers, cut its inner nodes from 311 to 208 fF over the three units,
+  but the ports moved from three quarters of the row to its middle, and the
+  phase lines of the two units beside the switches grew by 27 fF in all.
+  Putting each phase's level away from its complement's took back part of
+  it, because a phase and its complement switch together in opposite
+  directions.
+
+Inner-node estimates took the schematic to the power limit
+  With the inner nodes of the leaves and the phase outputs given estimates
+  from the reworked core's extraction, and the phase lines still at the
+  30 fF estimate, the wake bench on the SPICE level read 249.9 uW at tt
+  against 250. The extraction measures 14.0 to 19.3 fF on the phase lines,
+  so their estimate is now 20 fF, and the SPICE level reads 244.1 uW.
+
+Closed loop on the extraction runs only at trtol = 1 at tt and ff_cold
+  On the reworked core's extraction, as on the compacted one, the closed-loop
+  deck stops at tt and ff_cold with "Timestep too small ... trouble with node
+  vdda" on the first run and on the gmin and tolerance retries. At tt the
+  trtol = 1 retry took 1065.7 s and left the open loop too little of the
+  bench's 25 minutes; at ff_cold it did not finish. The SPICE level with the
+  same estimates ran through at ff_cold on its first run. The cause is not
+  found, and it keeps the rows off the extraction.

@@ -93,8 +93,13 @@ ramp error by about 17 % at ss_hot. C1 was split into three units clocked
 five ring stages apart, which cuts each dip to a third but leaves a sixth of
 a period less the non-overlap for it to settle. With the first drawn core
 the non-overlap grew to 3 ns at tt and the release term reached 1.26 % at
-ss_hot, so the nopg delay devices are now 0.5 um long, for a non-overlap of
-0.5 to 1.2 ns with drawn wires.
+ss_hot, so the nopg delay devices went to 0.5 um. On the compacted core the
+wiring of the nopg's inner nodes still stretched the non-overlap to 0.91 to
+0.95 ns at tt, and the release term read 0.44 % at ss_hot. With the nopg
+regrouped in the layout and its delay devices at 0.2 um, the extraction's
+non-overlap is 0.50 to 0.53 ns at tt and 0.33 to 0.35 ns at ff_cold, as on
+the schematic before, and its release term is 0.345 % at ss_hot
+(``doc/runs.rst``).
 
 The next step, if the INL must drop further, is more OTA bandwidth at
 ss_hot, which the power row leaves little room for at a 1.40 V rail.

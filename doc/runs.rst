@@ -270,3 +270,220 @@ NAND inner nodes and the phase outputs, which carry no estimate, add about
 0.65 pF of wiring that switches every ring period (the extraction of an
 earlier version of the same layout, with these nets about 0.15 pF heavier,
 read 264.9 uW).
+
+Sign-off benches on the reworked core's extraction
+--------------------------------------------------
+
+The extraction in the previous section carried about 0.65 pF on nets with
+no estimate. Summed over the ``Cw`` lines of each net of ``signoff extract
+signoff/core.toml core`` (layout of commit 02a7c5e), the three nopg held
+311 fF on their inner nodes (y1 and y2 15 to 19 fF, q1 and q2 12 fF, ckb,
+d1 and d2 9 to 10 fF), the phase buffers 144 fF on mid1 and mid2, the phase
+outputs 108 fF, the NAND inner nodes 65 fF and the clock buffers' inner
+nodes 19 fF.
+
+To see which blocks draw the power, a copy of the wake deck was run by hand
+with ngspice at tt, with the core's vdda split by block through 0 V sources,
+the rail held at 1.40 V from the start and the currents averaged from 0.9 to
+1.4 us. That deck is not part of the project. Its totals agree with the wake
+bench within 1 uW. Powers in uW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - schematic, 02a7c5e
+     - extraction, 02a7c5e
+     - extraction, 1bfb05b
+     - schematic, this commit
+   * - Ring (15 vco_cell)
+     - 14.0
+     - 13.2
+     - 13.1
+     - 14.0
+   * - Phase buffers, with their 28 fF loads
+     - 30.6
+     - 42.8
+     - 38.3
+     - 37.6
+   * - Clock buffers
+     - 4.8
+     - 5.4
+     - 5.2
+     - 5.3
+   * - nopg (three units, with their phase lines)
+     - 37.4
+     - 45.0
+     - 38.6
+     - 38.9
+   * - V-to-I
+     - 6.1
+     - 5.0
+     - 5.1
+     - 5.8
+   * - bias
+     - 12.1
+     - 12.1
+     - 12.1
+     - 12.1
+   * - OTA
+     - 101.7
+     - 101.6
+     - 101.6
+     - 101.7
+   * - Reference current and the rest of vdda
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+   * - Rail through RA
+     - 16.6
+     - 16.6
+     - 16.6
+     - 16.6
+   * - Total
+     - 235.4
+     - 253.9
+     - 242.6
+     - 244.0
+
+The excess of the compacted core sat in the phase buffers (12.2 uW) and the
+nopg (7.6 uW). Commit 1bfb05b cuts it in three ways:
+
+* The nopg row places its gates in signal order as mirrored n and p groups
+  (clock inverters, NAND1, the phi2 delay, the phi1 driver, the ports, the
+  phi2 driver, the phi1 delay, NAND2) on six tracks instead of seventeen.
+  Its inner nodes drop from 311 to 211 fF (y1 and y2 9.3 fF, q1 and q2
+  7 fF, ckb 15 fF), and the phase lines rise from 172 to 198 fF (14.0 to
+  19.3 fF each), because the ports now sit in the middle of the row.
+* The phase buffer's second and output inverters face each other across an
+  n-to-p boundary at the left end of the stage. mid1, mid2 and the phase
+  outputs drop from 252 to 202 fF, and the ring nodes keep 8.1 to 11.6 fF.
+* The nopg delay devices go from L = 0.5 um to 0.2 um, and the phase
+  buffer's output inverter from 1/2 um to 0.6/1.2 um. On the extraction of
+  commit 02a7c5e the non-overlap (phi1 falling to phi2 rising and back, at
+  half the supply, unit 1) was 0.91 to 0.95 ns at tt against 0.53 ns on the
+  schematic. On the extraction of commit 1bfb05b it is 0.50 to 0.53 ns at
+  tt and 0.33 to 0.35 ns at ff_cold, against 0.53 and 0.35 ns on the
+  schematic of commit 02a7c5e, from the same hand-run deck. ph0 rises and
+  falls in 0.26 to 0.28 ns (10 to 90 %) at tt.
+
+With commit 1bfb05b the block is 237.9 um by 83.6 um, and ``signoff run
+signoff/core.toml -j 1`` ends SIGNOFF PASS (no DRC error, LVS match,
+0.464 to 0.570 pF of switched capacitance, the layout fault caught).
+
+The benches were then run on the extraction from a copy of
+``signoff/hushrail.toml`` (here ``extracted.toml``) whose core ``[[cell]]``
+reads ``schematic = "build/lvs/core.spice"``, ``layout =
+"build/layout/core.gds"`` and ``parasitics = "c"``::
+
+    signoff sim extracted.toml wake --corner tt --out /tmp/wake_tt -j 1
+    signoff sim extracted.toml inl --corner ss_hot --out /tmp/inl_ss_hot -j 1
+
+the two at once, then inl at ss_cold and tt the same way, on 2026-12-22 from
+22:41 to 23:28 UTC on a shared 8-core machine, with the layout and leaves of
+commit 1bfb05b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+   * - Closed-loop INL, % of span (at most 0.5; 0.40 leaves room for mismatch)
+     - 0.239
+     - 0.395
+     - 0.405
+   * - Release term of the INL, %
+     - 0.232
+     - 0.345
+     - 0.252
+   * - Frequency at 1.40 V, MHz (at most 45)
+     - 33.24
+     - 26.90
+     - 27.09
+   * - Open-loop INL, % of span (printed)
+     - not finished
+     - 15.87
+     - 16.50
+   * - Analog power with the rail at 1.40 V, uW (at most 250, at tt)
+     - 243.1
+     -
+     -
+   * - Wake-up to 1 % of the final frequency, us (at most 2)
+     - 0.268
+     -
+     -
+
+At tt the closed loop stopped with "Timestep too small ... trouble with node
+vdda" on the first run and on the gmin and tolerance retries, as on the
+extraction of commit 02a7c5e, and ran through on the trtol = 1 retry; the
+open loop then had not finished when the bench's 25 minutes ran out, so the
+tt INL, release term and frequency were computed from the closed loop's
+``inl_closed.txt`` by ``scripts/inl.tcl``. The wake-up stopped once at
+ibias and ran on its trtol = 5 retry, and the open loop at ss_hot stopped
+once at vdda and ran on its gmin retry. ngspice's analysis times
+(``rusage time``): wake at tt 67.6 s stopped and 531.4 s; inl at ss_hot
+490.5 s for the closed loop, 30.4 s stopped and 200.5 s for the open loop;
+inl at ss_cold 453.4 + 235.8 s; inl at tt 69.1, 88.2 and 148.0 s stopped and
+1065.7 s for the closed loop, with the open loop cut off. inl at ff_cold was
+run the same way from 00:05 UTC on 2026-12-23. Its closed loop stopped at
+vdda on the first run and on the gmin and tolerance retries (68.8, 147.8 and
+84.4 s), and the trtol = 1 retry had not finished when the bench's 25 minutes
+ran out, so ff_cold has no figure on the extraction.
+
+The core's SPICE level follows the extraction in this commit. The leaves
+carry estimates of their inner nodes (nopg: ck 6 fF, ckb 15 fF, y1 and y2
+9.5 fF, q1, q2 and d2 7 fF, d1 8 fF; phase buffer: mid1 3.5 fF, mid2
+3.9 fF; vco_cell: vp 3 fF), ``spice/core.spice`` carries 7 fF on every phase
+output, and the phase lines' estimate went from 30 fF to 20 fF, above the
+14.0 to 19.3 fF of the extraction. With the phase lines still at 30 fF the
+wake bench read 249.9 uW at tt, too close to the limit for a figure that
+moves by 0.6 uW for every femtofarad of the phase lines' estimate. The SPICE
+level was run with ``signoff/hushrail.toml`` as committed::
+
+    signoff sim signoff/hushrail.toml wake --corner tt --out /tmp/sch_wake_tt -j 1
+
+and inl the same way at ss_hot, ss_cold, ff_cold and tt, one or two at a
+time, from 23:19 UTC on 2026-12-22 to 00:36 UTC on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Closed-loop INL, % of span (at most 0.5)
+     - 0.254
+     - 0.370
+     - 0.416
+     - 0.364
+   * - Frequency at 1.40 V, MHz (at most 45)
+     - 33.03
+     - 26.82
+     - 27.00
+     - 40.98
+   * - Analog power with the rail at 1.40 V, uW (at most 250, at tt)
+     - 244.1
+     -
+     -
+     -
+   * - Wake-up to 1 % of the final frequency, us (at most 2)
+     - 0.275
+     -
+     -
+     -
+
+The non-overlap on this SPICE level is 0.50 to 0.51 ns at tt, from the
+hand-run deck above. ngspice's analysis times: wake at tt 442.1 s with the
+phase lines at 30 fF and 459.2 s with 20 fF; inl at ss_hot 465.8 + 188.4 s; inl
+at ss_cold 463.3 s for the closed loop, 64.3 s stopped at vdda and 197.4 s
+for the open loop; inl at ff_cold 739.8 + 269.9 s; inl at tt 574.5 + 243.1 s.
+
+The rows of ``signoff/hushrail.toml`` stay on the core's SPICE level,
+because the inl bench at ff_cold did not finish on the extraction, its
+closed loop at tt runs only on the trtol = 1 retry, and the staircase and
+offset benches have not been run on it.

@@ -43,7 +43,7 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit 02a7c5e (2026-12-22, 20:10 to 20:40 UTC). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). The compacted layout brings the nets that carry estimated wire loads to about those estimates or under them, but on its extraction the wake bench reads 254.9 uW at tt against 250 and the closed-loop INL 0.537 % at ss_hot, from wiring on nets that carry no estimate, so the rows of `signoff/hushrail.toml` run on the core's SPICE level with the estimates (see `signoff/pending`, row core_extracted, and `doc/runs.rst`). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit 02a7c5e (2026-12-22, 20:10 to 20:40 UTC). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). Since that run the core's layout was reworked, the nopg delay devices went to L = 0.2 um and the phase buffer's output inverter to 0.6/1.2 um, and the SPICE level took its estimated wire loads from the new extraction, inner nodes of the leaves included, so the table below is of the design before those changes. On the reworked core's extraction the wake bench reads 243.1 uW at tt and the closed loop 0.239, 0.395 and 0.405 % INL at tt, ss_hot and ss_cold, and the SPICE level with the new estimates reads 244.1 uW at tt and 0.254, 0.416, 0.370 and 0.364 % at tt, ss_cold, ss_hot and ff_cold (`doc/runs.rst`). The rows of `signoff/hushrail.toml` still run on the core's SPICE level, because the inl bench at ff_cold did not finish on the extraction within its 25 minutes and the staircase and offset benches have not been run on it (`signoff/pending`, row core_extracted). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
