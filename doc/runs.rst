@@ -295,7 +295,7 @@ bench within 1 uW. Powers in uW:
      - schematic, 02a7c5e
      - extraction, 02a7c5e
      - extraction, 1bfb05b
-     - schematic, this commit
+     - schematic, 6b562f5
    * - Ring (15 vco_cell)
      - 14.0
      - 13.2
@@ -433,11 +433,11 @@ vdda on the first run and on the gmin and tolerance retries (68.8, 147.8 and
 84.4 s), and the trtol = 1 retry had not finished when the bench's 25 minutes
 ran out, so ff_cold has no figure on the extraction.
 
-The core's SPICE level follows the extraction in this commit. The leaves
-carry estimates of their inner nodes (nopg: ck 6 fF, ckb 15 fF, y1 and y2
-9.5 fF, q1, q2 and d2 7 fF, d1 8 fF; phase buffer: mid1 3.5 fF, mid2
-3.9 fF; vco_cell: vp 3 fF), ``spice/core.spice`` carries 7 fF on every phase
-output, and the phase lines' estimate went from 30 fF to 20 fF, above the
+The core's SPICE level follows the extraction since commit 6b562f5. The
+leaves carry estimates of their inner nodes (nopg: ck 6 fF, ckb 15 fF, y1
+and y2 9.5 fF, q1, q2 and d2 7 fF, d1 8 fF; phase buffer: mid1 3.5 fF,
+mid2 3.9 fF; vco_cell: vp 3 fF), ``spice/core.spice`` carries 7 fF on every
+phase output, and the phase lines' estimate went from 30 fF to 20 fF, above the
 14.0 to 19.3 fF of the extraction. With the phase lines still at 30 fF the
 wake bench read 249.9 uW at tt, too close to the limit for a figure that
 moves by 0.6 uW for every femtofarad of the phase lines' estimate. The SPICE
@@ -479,9 +479,20 @@ time, from 23:19 UTC on 2026-12-22 to 00:36 UTC on 2026-12-23.
 
 The non-overlap on this SPICE level is 0.50 to 0.51 ns at tt, from the
 hand-run deck above. ngspice's analysis times: wake at tt 442.1 s with the
-phase lines at 30 fF and 459.2 s with 20 fF; inl at ss_hot 465.8 + 188.4 s; inl
-at ss_cold 463.3 s for the closed loop, 64.3 s stopped at vdda and 197.4 s
-for the open loop; inl at ff_cold 739.8 + 269.9 s; inl at tt 574.5 + 243.1 s.
+phase lines at 30 fF and 459.2 s with 20 fF; inl at ss_hot 465.8 + 188.4 s;
+inl at ss_cold 463.3 s for the closed loop, 64.3 s stopped at vdda and
+197.4 s for the open loop; inl at ff_cold 739.8 + 269.9 s; inl at tt
+574.5 + 243.1 s.
+
+The staircase at ss_hot and tt and the offset bench at tt were run the same
+way on the SPICE level from 00:32 to 00:51 UTC on 2026-12-23. They read as
+in the whole CI run of commit 02a7c5e: the smallest staircase rise is 54
+counts at ss_hot and 68 at tt, the flag delay 58 clocks and the staircase
+code 19.89 mV off the datasheet line at tt, at most 9 and 11 ring edges in
+one clock and none lost, and the offset from -15.6 to 8.1 mV (mean -3 sigma
+to mean +3 sigma of 30 samples). Their analysis times: staircase 254.5 s at
+ss_hot and 343.3 s at tt, each on its first run, and offset 613.8 s for the
+30 samples.
 
 The rows of ``signoff/hushrail.toml`` stay on the core's SPICE level,
 because the inl bench at ff_cold did not finish on the extraction, its
