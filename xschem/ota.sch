@@ -51,14 +51,16 @@ C {lab_pin.sym} 1180 0 0 1 {name=l_M5_1 lab=pl}
 C {lab_pin.sym} 1220 30 0 0 {name=l_M5_2 lab=tail}
 C {lab_pin.sym} 1220 0 0 0 {name=l_M5_3 lab=vdda}
 T {tail, weak inversion for headroom} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+as=7.2p ad=5.7p ps=42.88u pd=32.28u}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_M6_0 lab=out}
 C {lab_pin.sym} 1480 0 0 1 {name=l_M6_1 lab=n1}
 C {lab_pin.sym} 1520 30 0 0 {name=l_M6_2 lab=vssa}
 C {lab_pin.sym} 1520 0 0 0 {name=l_M6_3 lab=vssa}
-T {second stage, gm for the output pole} 1440 50 0 0 0.2 0.2 {}
+T {second stage, gm for the output pole.
+L = 0.3u keeps its gate capacitance
+behind the nulling resistor small} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=12p ad=12p ps=69u pd=69u}
@@ -172,12 +174,15 @@ C {lab_pin.sym} 280 750 0 1 {name=l_M17_1 lab=en}
 C {lab_pin.sym} 320 780 0 0 {name=l_M17_2 lab=vssa}
 C {lab_pin.sym} 320 750 0 0 {name=l_M17_3 lab=vssa}
 T {enable inverter} 240 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 0 {name=l_C1_0 lab=out}
 C {lab_pin.sym} 600 780 0 0 {name=l_C1_1 lab=nz}
-T {Miller cap, sets GBW} 540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 750 0 0 {name=R1 w=1e-6 l=17e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {Miller cap, 0.43 pF. It damps the recovery
+of sum after each packet, which the INL
+at ss with bcs passives needs} 540 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 750 0 0 {name=R1 w=1e-6 l=16e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 720 0 0 {name=l_R1_0 lab=nz}
 C {lab_pin.sym} 900 780 0 0 {name=l_R1_1 lab=n1}
-T {nulling resistor, 4.4k puts the zero in the
-left half plane past unity gain for lead} 840 800 0 0 0.2 0.2 {}
+T {nulling resistor, 4.2k for a left half plane zero.
+A shorter one cuts the lead at ss, and a longer one
+lifts the crossing at ff_wcs_cold} 840 800 0 0 0.2 0.2 {}
