@@ -147,7 +147,7 @@ crossings: all layout
 	exit $$status
 
 # The closed loop at eleven levels, beside the sign-off inl bench at the same
-# corners. Both run from benches/crossings.toml, so both hold the extracted core.
+# corners. Both run from benches/crossings.toml, so both hold the same core.
 DENSE_CORNERS := tt ff_cold
 inl-dense: all layout
 	@mkdir -p build/inl_dense

@@ -267,3 +267,38 @@ Replayed decks still stop at ibias
   1e-12 S, at trtol 3 and last at trtol 1; in the whole CI run of commit
   02a7c5e the staircase needed three attempts at tt and two at ff_cold, and
   the wake-up two at tt.
+
+OTA phase margin at fast devices with wcs passives
+  At the crossing of ff devices with wcs passives (1.32 V, -40 C) the OTA
+  kept 56.0 degrees against the specification's 60. Fast devices at -40 C
+  give the largest first-stage gm, and wcs passives make the nulling
+  resistor about 10 % longer, so the loop crossed unity at 297 MHz, above
+  the nulling zero. The Miller capacitor is now 17 x 17 um (0.43 pF), the
+  nulling resistor 16 squares and the second stage 30/0.3 um. The margin is
+  85 degrees or more at the five crossings and 99 degrees or more at the
+  four corners, and the loop unity-gain frequency falls by about 40 %
+  (57 MHz at ss_hot against 101 MHz).
+
+Closed-loop INL at ss devices with bcs passives
+  The closed loop read 0.673 % at ss_bcs_cold and 1.301 % at ss_bcs_hot
+  against 0.5 %, and the release term of the INL budget took 1.22 % at
+  ss_bcs_hot. bcs passives run the ring at 38.4 MHz at 1.40 V, so the six
+  packets of a period come 4.3 ns apart, and the slow OTA had not finished
+  its recovery from one packet when the next unit released. Sum at release
+  rose by 0.14 to 0.17 mV/MHz over the lower levels and by 0.63 to
+  0.67 mV/MHz from 1.20 V up, far more than the ramp error, which is linear
+  in f. The OTA change above damps the recovery, and the closed loop now
+  reads 0.325 and 0.365 %. It costs INL at tt (0.308 % against 0.242) and
+  ff_cold (0.324 % against 0.305), where the larger ramp error shows, and
+  gains at ss_cold (0.268 % against 0.432) and ss_hot (0.259 % against
+  0.376).
+
+Timestep stops moved with the OTA change
+  With the mended OTA the closed loop at ss_hot stopped three times on a
+  timestep too small at vdda in its 0.90 V level and read its figure at
+  trtol = 1, which cost 230 s of stopped attempts and about 170 s more for
+  the closed loop itself. At tt the wake-up stopped three times and the
+  staircase four times at ibias, and both ran at trtol = 1. The closed loop
+  at ss_cold and the staircase at ff_cold, which had each stopped once
+  before, now run through. The cause of these stops is not found, and
+  nothing was changed for them.

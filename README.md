@@ -63,7 +63,9 @@ All figures below come from the schematic (xschem leaves and the SPICE levels ab
 
 The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. Runs that stop on a timestep too small are run again with a changed option, as the command benches do. In this run the closed loop stopped once at ss_cold and read 0.43 % on its gmin retry (an earlier run retried at trtol = 1 had read 0.37 %), the staircase stopped twice at tt and once at ff_cold, and the wake-up once at tt. The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA unity-gain frequency 128 MHz (ss_hot) to 331 MHz (ff_cold) and DC gain 52.7 to 58.8 dB, disabled supply current 0.001 to 0.12 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.02 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
 
-Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse and the staircase at eight sub-clock offsets in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`, and several crossings miss rows there too.
+Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse and the staircase at eight sub-clock offsets in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`.
+
+The OTA has changed since the CI run above. Commit 81ef712 gives it a Miller capacitor of 0.43 pF, a nulling resistor of 16 squares and a 30/0.3 um second stage, for its phase margin at ff devices with wcs passives and the closed-loop INL at ss devices with bcs passives. With it every row with a limit is met at the crossings, and single runs at the four corners read a phase margin of 98.8 to 105.9 degrees and a closed-loop INL of 0.308, 0.268, 0.259 and 0.324 % at tt, ss_cold, ss_hot and ff_cold, at about 40 % less loop bandwidth. The whole CI run has not been repeated with it.
 
 ## Building and testing
 
