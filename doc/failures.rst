@@ -368,3 +368,52 @@ Timestep stops moved with the OTA change
   at ss_cold and the staircase at ff_cold, which had each stopped once
   before, now run through. The cause of these stops is not found, and
   nothing was changed for them.
+
+The clamp across C2 stopped the wake-up again
+  Brought over by hand, the clamp of the earlier attempt (a replica of the
+  V-to-I input against 12 to 23 nA, gating a 2 um PMOS from vctrl to sum) made
+  the wake-up deck at tt stop at 0.96, 1.24 and 1.20 us with the default
+  options, at trtol = 5 and with gmin at 1e-12 S, with the rail at 1.2 V and
+  the clamp idle. In use its replica sits in triode and couples vctrl's 95 mV
+  swing into clamp_gate, which moved between 1.170 and 1.210 V with vdda at
+  1.2 V. In the wake-up deck that signoff wrote at tt, cut at 1.6 us and run
+  by hand on 2026-12-22, the comparator without its pass device and the
+  replica with the pass device held off each stopped at trtol = 7 only (four
+  option sets each), and the deck without a clamp stopped at trtol = 7 and
+  with gmin at 1e-12 S (three sets). With so few runs the stop rates cannot be
+  told apart.
+
+A clamp that fed sum from vdda oscillated
+  With the pass device moved from vctrl to a PMOS from vdda into sum, gated by
+  the same comparator, the wake-up at tt needed one retry as without a clamp
+  and the closed loop at tt none. But through the collapse the clamp ran a
+  relaxation oscillation: clamp_gate falls slowly on the 12 to 23 nA of its
+  sink and rises fast on the replica, and the injected current only reaches
+  vctrl through the integrator, so vctrl swung between vdda and 0.76 V
+  (ss_hot) or 0.95 V (ff_cold) and sum between 0.12 and 0.50 V, with a period
+  of 0.42 us at ss_hot and 0.21 us at ff_cold. The recovery met 1 % (0.43 % at
+  ss_hot, 0.30 % at ff_cold) but depended on the phase of the swing at the
+  return. The clamp went back across C2, where its current flows from the
+  OTA's output to its input and holds vctrl at the clamp's point.
+
+The softened clamp still stops the closed loop at ss_cold
+  The clamp went back across C2 with its reference mirror at minimum length,
+  which holds the gain from vctrl to clamp_gate at 13 to 17 instead of 18 to
+  21, so the pass current grows from 0.1 nA to 10 uA over 25 to 44 mV of vctrl
+  instead of 19 to 31 mV (DC sweeps of the clamp alone at the four corners).
+  The wake-up at tt then needed one retry and the closed loop at tt none, as
+  without a clamp, and ``make collapse`` met both criteria. But the closed
+  loop at ss_cold stopped at 2.22, 1.10 and 1.19 us with the default options,
+  with gmin at 1e-12 S and with the looser abstol, and ran only at trtol = 1,
+  at 1271 s of analysis against 978 s without a clamp (one stop, gmin retry).
+  The earlier clamp with 2 um mirrors, run by hand in the same deck on
+  2026-12-23, stopped at 1.99 us with the default options and ran through with
+  gmin at 1e-12 S (0.377 %). At 0.90 V and ss_cold vctrl's swing comes within
+  about 20 mV of where the replica starts to pull clamp_gate down, so the
+  comparator is not idle there. This is not mended. The threshold would have
+  to rise at ss_cold without coming closer to vdda at ss_hot, or the
+  comparator give way to a stage that rests in a defined state. With the
+  inl bench's paused and resumed retry the clamped closed loop ran at ss_cold
+  and ss_hot (signoff sim, 2026-12-23, previous OTA and core) and read 0.409
+  and 0.395 % INL against 0.380 and 0.376 % without the clamp, so the clamp
+  costs INL there and is left out of the design.
