@@ -124,27 +124,27 @@ where the ring draws most, after the wake-up has been measured at 1.2 V.
      - ff_cold
    * - Closed-loop INL (% of span)
      - at most 0.5
-     - 0.242
-     - 0.432
-     - 0.376
-     - 0.305
+     - 0.291
+     - 0.293
+     - 0.258
+     - 0.326
    * - Open-loop INL of the same ring (% of span)
      - printed
-     - 16.7
-     - 16.4
-     - 15.8
-     - 17.8
+     - 16.8
+     - 16.5
+     - 16.2
+     - 17.9
    * - Ring frequency at 1.40 V (MHz)
      - at most 45
-     - 33.03
-     - 27.00
-     - 26.82
-     - 41.00
+     - 32.68
+     - 26.81
+     - 26.58
+     - 40.62
    * - Smallest staircase rise (counts)
      - at least 50
-     - 69
-     - 57
-     - 54
+     - 68
+     - 56
+     - 53
      - 88
    * - Most ring edges in one clock
      - at most 14
@@ -161,55 +161,55 @@ where the ring draws most, after the wake-up has been measured at 1.2 V.
    * - Flag delay (clocks)
      - at most 64 at tt
      - 57
-     - 47
+     - 46
      - 48
-     - not raised
+     - not raised by 12 of 32 copies
    * - Staircase code against the line (mV)
      - at most 40 at tt
-     - 17.96
-     - 129.7
-     - 135.5
-     - 136.1
+     - 25.67
+     - 133.5
+     - 141.2
+     - 128.4
    * - Wake-up to 1 % (us)
      - at most 2
-     - 0.276
-     - 0.359
-     - 0.336
-     - 0.220
+     - 0.280
+     - 0.420
+     - 0.344
+     - 0.223
    * - OTA phase margin (degrees)
      - at least 60
-     - 71.6
-     - 72.2
-     - 75.6
-     - 62.3
+     - 101.0
+     - 105.9
+     - 99.5
+     - 98.8
    * - Analog power, rail at 1.40 V (uW)
      - at most 250 at tt
-     - 236.9
-     - 172.5
-     - 182.2
-     - 317.0
+     - 243.0
+     - 177.5
+     - 186.8
+     - 325.7
    * - Disabled supply current (uA)
      - printed
-     - 0.030
+     - 0.022
      - 0.001
-     - 0.116
-     - 0.037
+     - 0.071
+     - 0.033
 
 Off tt the codes move with RA x C1 before trim, so the flag delay and the
-code error are held at tt only; at ff_cold the 0.95 V level stays above the
-1.00 V threshold and the flag is not raised.
+code error are held at tt only; at ff_cold the 0.95 V level reads close to
+the 1.00 V threshold, and 12 of the 32 copies do not raise the flag.
 
 The 3-sigma offset referred to the rail, from 30 fixed-seed mismatch samples
 of the integrator and the three feedback units clocked at the 1.15 V
-frequency, spans -15.7 to 8.0 mV at tt, against a limit of +-40 mV.
+frequency, spans -20.7 to 4.9 mV at tt, against a limit of +-40 mV.
 
-While disabled, every ring node rests within 0.02 mV of a rail, and vcm moves
+While disabled, every ring node rests within 0.001 mV of a rail, and vcm moves
 by at most 0.41 mV when the monitor is enabled. No brown-out flag was raised
 in the wake-up runs.
 
 Each packet of C1/6 pulls sum down for about 1 ns, and the OTA brings it
 back before the next unit releases its packet a sixth of a period later. At
-1.40 V sum at release still sits 3.5 to 5.1 mV above its level at 0.90 V, which
+1.40 V sum at release still sits 4.5 to 6.0 mV above its level at 0.90 V, which
 is most of the INL (``doc/inl_budget.rst``).
 
 Layout

@@ -36,8 +36,8 @@ Budget at the four corners
 --------------------------
 
 The figures come from the schematic, in the whole sign-off run that the
-README names (commit aec1051), as the inl bench prints them. Sum at release
-and the mean of sum are given against vcm at 0.90 V and at 1.40 V.
+README names (commit eed8e1c, with the OTA's 0.43 pF Miller capacitor), as
+the inl bench prints them.
 
 .. list-table::
    :header-rows: 1
@@ -48,37 +48,42 @@ and the mean of sum are given against vcm at 0.90 V and at 1.40 V.
      - ss_hot
      - ff_cold
    * - Closed-loop INL (% of span)
-     - 0.242
-     - 0.432
-     - 0.376
-     - 0.305
+     - 0.291
+     - 0.293
+     - 0.258
+     - 0.326
    * - vcm term (%)
      - 0.000
      - 0.000
      - 0.000
      - 0.000
    * - mean term (%)
-     - 0.018
+     - 0.008
+     - 0.010
+     - 0.005
      - 0.014
-     - 0.007
-     - 0.024
    * - release term (%)
-     - 0.239
-     - 0.241
-     - 0.344
-     - 0.369
+     - 0.288
+     - 0.211
+     - 0.271
+     - 0.291
    * - rest (%)
-     - 0.042
-     - 0.192
-     - 0.035
-     - 0.139
+     - 0.016
+     - 0.080
+     - 0.041
+     - 0.039
 
 The release term is the ramp error and the settling residue together, and
-it follows the loop bandwidth: largest at ff_cold and ss_hot. At ss_hot the OTA's loop
-unity-gain frequency is 101 MHz against 157 MHz at tt, and at ff_cold the ring runs fastest (41 MHz at 1.40 V), so the packets come closest together. The rest is largest
-at ss_cold, whose closed loop was run again with gmin at 1e-12 S after a
-timestep stop; the same corner retried at trtol = 1 in an earlier run gave
-0.37 % in all, which puts about 0.06 % of the rest in the numerics.
+it leads at every corner. It follows the ring's top frequency against the
+loop bandwidth: at ff_cold the ring runs fastest (40.6 MHz at 1.40 V), and at
+ss_hot the OTA's loop unity-gain frequency is lowest (57 MHz against 92 MHz
+at tt). The larger Miller capacitor slows the loop but damps the recovery of
+sum after each packet, so the release term fell at ss_hot (0.344 % with the
+earlier OTA) and rose at tt (0.239 %). The rest fell at ss_cold from 0.192 %:
+that run had been retried with gmin at 1e-12 S after a timestep stop, and a
+stopped inl deck is now paused and resumed with its own options instead. The
+same closed loop with the earlier OTA, resumed that way, read 0.380 % in all
+at ss_cold, and 0.381 % at reltol 1e-5, against 0.432 % on the gmin retry.
 
 
 Where it points
@@ -101,5 +106,9 @@ non-overlap is 0.50 to 0.53 ns at tt and 0.33 to 0.35 ns at ff_cold, as on
 the schematic before, and its release term is 0.345 % at ss_hot
 (``doc/runs.rst``).
 
-The next step, if the INL must drop further, is more OTA bandwidth at
-ss_hot, which the power row leaves little room for at a 1.40 V rail.
+The OTA was then given a 0.43 pF Miller capacitor for the crossings of ss
+devices with bcs passives, where the packets come 4.3 ns apart and the
+earlier OTA did not recover sum from one packet before the next (1.30 % INL
+at ss_bcs_hot, Crossings of the specification's ranges). The next step, if
+the INL must drop further, is more OTA bandwidth without that ringing, which
+the power row leaves little room for at a 1.40 V rail.

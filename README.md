@@ -43,29 +43,29 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit 02a7c5e (2026-12-22, 20:10 to 20:40 UTC). The core is drawn and its own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). Since that run the core's layout was reworked, the nopg delay devices went to L = 0.2 um and the phase buffer's output inverter to 0.6/1.2 um, and the SPICE level took its estimated wire loads from the new extraction, inner nodes of the leaves included, so the table below is of the design before those changes. On the reworked core's extraction the wake bench reads 243.1 uW at tt and the closed loop 0.239, 0.395 and 0.405 % INL at tt, ss_hot and ss_cold, and the SPICE level with the new estimates reads 244.1 uW at tt and 0.254, 0.416, 0.370 and 0.364 % at tt, ss_cold, ss_hot and ff_cold (`doc/runs.rst`). The rows of `signoff/hushrail.toml` still run on the core's SPICE level, because the inl bench at ff_cold did not finish on the extraction within its 25 minutes and the staircase and offset benches have not been run on it (`signoff/pending`, row core_extracted). That run ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet.
+All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit eed8e1c (2026-12-23, 00:56 to 01:18 UTC). The core's estimated wire loads, inner nodes of the leaves included, come from the extraction of the drawn core. The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). `signoff run signoff/hushrail.toml` ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet. The rows of `signoff/hushrail.toml` run on the core's SPICE level and not yet on its extraction (`signoff/pending`, row core_extracted).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Closed-loop INL, % of span (at most 0.5) | 0.242 | 0.432 | 0.376 | 0.305 |
-| Open-loop INL of the same ring, % of span (printed) | 16.7 | 16.4 | 15.8 | 17.8 |
-| Frequency at 1.40 V, MHz (at most 45) | 33.03 | 27.00 | 26.82 | 41.00 |
-| Smallest staircase rise, counts (at least 50) | 68 | 57 | 54 | 89 |
-| Most ring edges in one clock (at most 14) | 11 | 9 | 9 | 13 |
+| Closed-loop INL, % of span (at most 0.5) | 0.291 | 0.293 | 0.258 | 0.326 |
+| Open-loop INL of the same ring, % of span (printed) | 16.8 | 16.5 | 16.2 | 17.9 |
+| Frequency at 1.40 V, MHz (at most 45) | 32.68 | 26.81 | 26.58 | 40.62 |
+| Smallest staircase rise, counts (at least 50) | 68 | 56 | 53 | 88 |
+| Most ring edges in one clock (at most 14) | 10 | 9 | 9 | 13 |
 | Ring edges lost by the counter (0) | 0 | 0 | 0 | 0 |
-| Shortest time between ring edges, ps (printed) | 857 | 896 | 1031 | 680 |
-| Flag delay, clocks (at most 64, at tt) | 58 | | | |
-| Staircase code against the datasheet line, mV (at most 40, at tt) | 19.89 | | | |
-| Wake-up to 1 % of the final frequency, us (at most 2) | 0.276 | 0.359 | 0.336 | 0.220 |
-| OTA phase margin, degrees (at least 60) | 71.6 | 72.2 | 75.6 | 62.3 |
-| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 235.5 | | | |
-| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -15.7 to 8.0 | | | |
+| Shortest time between ring edges, ps (printed) | 894 | 824 | 1070 | 684 |
+| Flag delay, clocks (at most 64, at tt) | 57 | | | |
+| Staircase code against the datasheet line, mV (at most 40, at tt) | 25.67 | | | |
+| Wake-up to 1 % of the final frequency, us (at most 2) | 0.280 | 0.420 | 0.344 | 0.223 |
+| OTA phase margin, degrees (at least 60) | 101.0 | 105.9 | 99.5 | 98.8 |
+| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 243.0 | | | |
+| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -20.7 to 4.9 | | | |
 
-The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. Runs that stop on a timestep too small are run again with a changed option, as the command benches do. In this run the closed loop stopped once at ss_cold and read 0.43 % on its gmin retry (an earlier run retried at trtol = 1 had read 0.37 %), the staircase stopped twice at tt and once at ff_cold, and the wake-up once at tt. The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA unity-gain frequency 128 MHz (ss_hot) to 331 MHz (ff_cold) and DC gain 52.7 to 58.8 dB, disabled supply current 0.001 to 0.12 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.02 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
+The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. A run that stops on a timestep too small is run again, as the command benches do. The inl decks are first paused 1 ns before the stop and resumed with their own options (in this run the closed loop at tt, once); the staircase and wake-up decks are run again with a changed option (in this run the staircase at tt once, and at ff_cold three times, the last with gmin at 1e-12 S). The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA loop unity-gain frequency 57 MHz (ss_hot) to 161 MHz (ff_cold) and DC gain 52.3 to 58.1 dB, disabled supply current 0.001 to 0.07 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.001 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
 
-Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse and the staircase at eight sub-clock offsets in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`.
+The OTA has a Miller capacitor of 0.43 pF, a nulling resistor of 16 squares and a 30/0.3 um second stage, for its phase margin at ff devices with wcs passives and for the closed-loop INL at ss devices with bcs passives, where sum must recover from one packet before the next. That costs about 40 % of the loop bandwidth against the earlier OTA, and the INL rose at tt (0.242 % before) while it fell at ss_cold and ss_hot (0.432 and 0.376 % before).
 
-The OTA has changed since the CI run above. Commit 81ef712 gives it a Miller capacitor of 0.43 pF, a nulling resistor of 16 squares and a 30/0.3 um second stage, for its phase margin at ff devices with wcs passives and the closed-loop INL at ss devices with bcs passives. With it every row with a limit is met at the crossings, and single runs at the four corners read a phase margin of 98.8 to 105.9 degrees and a closed-loop INL of 0.308, 0.268, 0.259 and 0.324 % at tt, ss_cold, ss_hot and ff_cold, at about 40 % less loop bandwidth. The whole CI run has not been repeated with it.
+Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse, the staircase at eight sub-clock offsets and the benches on the drawn core's extraction in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`.
 
 ## Building and testing
 
@@ -83,18 +83,16 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, with 8 cores busy. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 29.4 minutes of wall time on 8 cores, and it printed 153.2 CPU minutes (user and system) for all its processes. The analysis times below add up to 177 minutes, more than that total, so on this busy machine ngspice's own counter runs above the user and system time that the shell reports.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 21.5 minutes of wall time and printed 121.6 CPU minutes (user and system) for all its processes, within the budget of 140. The analysis times add up to 122.5 minutes. The longest run, inl at ff_cold, took 16.3 minutes of wall time against the 25-minute limit of a run.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | ota | under 1 s | under 1 s | under 1 s | under 1 s |
-| inl (closed + open) | 13.0 + 6.0 min | 10.3 + 4.9 min, and 1.1 min stopped | 9.8 + 5.0 min | 17.8 + 5.8 min |
-| stair | 19.4 min (three attempts) | 5.4 min | 4.9 min | 14.1 min (two attempts) |
-| wake | 12.0 min (two attempts) | 8.7 min | 7.9 min | 12.2 min |
-| offset | 26.0 s a sample, 30 samples (13.0 min) | | | |
-| core (signoff/core.toml) | 2.1 min | | 1.5 min (ss_hot) | 2.0 min |
-
-This is still over the budget of 140 CPU minutes. The staircase and wake-up decks now replay their counter inputs into the counter bank after the run, so they run at ngspice's own truncation tolerance (trtol 7) instead of the trtol of 1 that ngspice forces on a deck with XSPICE devices, which halves a run that goes through. At trtol 7 they stop now and then on a timestep too small at ibias, mostly at tt, and the retries ate most of the saving there. The longest run, inl at ff_cold, took 23.7 minutes of wall time against the 25-minute limit of a run, so a busier or slower machine can time it out.
+| inl (closed + open) | 9.6 + 3.0 min (closed loop stopped once, 0.2 min) | 7.5 + 2.6 min | 7.2 + 2.7 min | 12.9 + 3.4 min |
+| stair | 8.1 min (two attempts) | 4.5 min | 4.4 min | 14.5 min (four attempts) |
+| wake | 7.0 min | 5.3 min | 4.9 min | 9.4 min |
+| offset | 20.5 s a sample, 30 samples (10.3 min) | | | |
+| core (signoff/core.toml) | 2.0 min | | 1.4 min (ss_hot) | 1.9 min |
 
 ## Layout of the repository
 
