@@ -201,8 +201,8 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
      - Range margin of 1.6 %: 44.30 MHz at 1.40 V at ff_cold against 45.
      - minor
      - C1 grows by 4.4 %.
-     - inl bench, ``inl.f_1v40_mhz``: 41.0 MHz at ff_cold on the schematic
-       in the whole sign-off run; 40.1 and 41.4 MHz at the two crossings of
+     - inl bench, ``inl.f_1v40_mhz``: 40.6 MHz at ff_cold on the schematic
+       in the whole sign-off run of commit eed8e1c; 40.1 and 41.4 MHz at the two crossings of
        ss devices with bcs passives on the first drawn core's extraction
        (``make crossings``).
    * - 19
@@ -215,8 +215,12 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
        copy leaves reset, and the wake-up run starts 0.3 us before the
        enable. The staircase and wake-up decks replay their counter inputs
        into the counter bank after the run, so they keep ngspice's own
-       truncation tolerance.
-     - .ci/run prints its total CPU time; the README lists each run's.
+       truncation tolerance. The open ring settles 40 ns after each vctrl
+       ramp, and a stopped inl deck is paused and resumed before its stop
+       instead of run again from the start.
+     - .ci/run prints its total CPU time; the README lists each run's:
+       121.6 CPU minutes for the whole run of commit eed8e1c, the longest
+       run 16.3 minutes.
    * - 20
      - The INL bench's operating point at ss_cold converged only by
        ngspice's transient fallback.
