@@ -498,3 +498,69 @@ The rows of ``signoff/hushrail.toml`` stay on the core's SPICE level,
 because the inl bench at ff_cold did not finish on the extraction, its
 closed loop at tt runs only on the trtol = 1 retry, and the staircase and
 offset benches have not been run on it.
+
+Extraction with the OTA of 0.43 pF Miller capacitance
+-----------------------------------------------------
+
+After the reworked core and the OTA with its 0.43 pF Miller capacitor were
+both in (commit eed8e1c), the inl and wake benches were run once more on the
+core's capacitance-only extraction, from the same kind of copy of
+``signoff/hushrail.toml`` (``extracted.toml``, core ``[[cell]]`` with
+``schematic = "build/lvs/core.spice"``, ``layout = "build/layout/core.gds"``
+and ``parasitics = "c"``), in a clone of commit 683e226 on 2026-12-23 from
+01:23 to 01:48 UTC::
+
+    signoff sim extracted.toml inl --corner tt --out /tmp/xe_inl_tt -j 1
+    signoff sim extracted.toml inl --corner ff_cold --out /tmp/xe_inl_ff_cold -j 1
+    signoff sim extracted.toml inl --corner ss_cold --out /tmp/xe_inl_ss_cold -j 1
+    signoff sim extracted.toml inl --corner ss_hot --out /tmp/xe_inl_ss_hot -j 1
+    signoff sim extracted.toml wake --corner tt --out /tmp/xe_wake_tt -j 1
+
+the first three at once, the last two after the ss_cold run ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Closed-loop INL, % of span (at most 0.5; 0.40 leaves room for mismatch)
+     - 0.296 (trtol = 1)
+     - 0.289
+     - 0.281
+     - no figure
+   * - Frequency at 1.40 V, MHz (at most 45)
+     - 32.88
+     - 26.90
+     - 26.67
+     - no figure
+   * - Open-loop INL, % of span (printed)
+     - not finished
+     - 16.77
+     - 16.49
+     - no figure
+   * - Analog power with the rail at 1.40 V, uW (at most 250, at tt)
+     - 241.7
+     -
+     -
+     -
+   * - Wake-up to 1 % of the final frequency, us (at most 2)
+     - 0.274
+     -
+     -
+     -
+
+At tt the closed loop stopped with "Timestep too small ... trouble with
+node vdda" at 1.03 us, again at 1.80 us after the pause and resume, and at
+0.81 and 0.84 us on the gmin and tolerance retries, and ran through on the
+trtol = 1 retry in 893.8 s; the open loop then had not finished when the
+bench's 25 minutes ran out, so the tt figures above were computed from the
+closed loop's ``inl_closed.txt`` by ``scripts/inl.tcl``. At ff_cold the
+closed loop stopped at 0.60, 0.76, 1.18 and 1.13 us in the same way, and its
+trtol = 1 retry did not finish within the 25 minutes. The ss corners ran
+through on their first attempts: inl at ss_cold 425.0 + 159.2 s and at
+ss_hot 410.5 + 148.7 s, wake at tt 410.5 s. The core's SPICE level stops far
+less often (once at tt in the whole CI run of commit eed8e1c), so the rows
+of ``signoff/hushrail.toml`` stay on it.
