@@ -250,8 +250,8 @@ lines 14.0 to 19.3 fF against 20 fF; feedback clocks 10.9 to 14.8 fF against
 15 fF; phase outputs 5.5 to 6.8 fF against 7 fF; vbp and vbn 52.8 and
 48.9 fF against 50 fF. The leaves carry the inner nodes' wiring (nopg 6 to
 15 fF a node, phase buffer 3.5 and 3.9 fF, the NAND's vp 3 fF). On the
-extraction the wake bench reads 243.1 uW at tt, and the closed loop reads
-0.239 % INL at tt, 0.395 % at ss_hot and 0.405 % at ss_cold
+extraction the wake bench reads 241.7 uW at tt, and the closed loop reads
+0.296 % INL at tt, 0.289 % at ss_cold and 0.281 % at ss_hot
 (``doc/runs.rst``). The inl bench at ff_cold did not finish on it within
 its 25 minutes, and the staircase and offset benches have not been run on
 it, so the rows of this datasheet are simulated on the schematic with the
