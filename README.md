@@ -83,7 +83,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 21.5 minutes of wall time and printed 121.6 CPU minutes (user and system) for all its processes, within the budget of 140. The analysis times add up to 122.5 minutes. The longest run, inl at ff_cold, took 16.3 minutes of wall time against the 25-minute limit of a run.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 21.5 minutes of wall time and printed 121.6 CPU minutes (user and system) for all its processes, within the budget of 140. The analysis times add up to 122.5 minutes. The longest run, inl at ff_cold, took 16.3 minutes of wall time against the 25-minute limit of a run. A second whole `.ci/run` on commit 30e0b48 (documents and pending list changed only) gave the same figures in 20.4 minutes and 116.1 CPU minutes.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
