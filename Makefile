@@ -14,9 +14,9 @@ REPLAY_QUICK := build/cosim/phase_replay_quick.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim lvs-netlist layout test check stair stair-offsets collapse plots clean
+.PHONY: all netlist cosim layout test check stair stair-offsets collapse plots clean
 
-all: netlist cosim lvs-netlist layout
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -26,19 +26,6 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
-
-# The core's LVS netlists are its SPICE level and leaves without the
-# estimated wire loads (cw_ and Cw_), which the extraction replaces.
-LVS_NETLISTS := build/lvs/core.spice $(filter-out build/lvs/bias.spice build/lvs/ota.spice,$(LEAVES:%=build/lvs/%.spice))
-lvs-netlist: $(LVS_NETLISTS)
-
-build/lvs/core.spice: spice/core.spice
-	@mkdir -p build/lvs
-	grep -iv '^cw_' $< > $@
-
-build/lvs/%.spice: build/netlist/%.spice
-	@mkdir -p build/lvs
-	grep -iv '^cw_' $< > $@
 
 cosim: $(BANK) $(BANK_QUICK) $(LOGGER) $(REPLAY) $(REPLAY_QUICK)
 
@@ -107,10 +94,10 @@ $(LOGGER): benches/cosim/edge_logger.sv
 	iverilog -g2012 -o $@ $^
 
 
-# datasheet plots from the typical-corner runs of the last whole sign-off run
+# datasheet plots from the stair and inl runs of the last whole sign-off run
 RUNS ?= build/signoff/hushrail/spec
 plots:
-	tclsh scripts/plots.tcl $(RUNS)/stair/tt $(RUNS)/inl/tt doc/plots
+	tclsh scripts/plots.tcl $(RUNS) doc/plots
 
 # drawn core, written to build/layout
 .PHONY: layout layout-png

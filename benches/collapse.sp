@@ -78,7 +78,7 @@ abank [rst_d en_d clk_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6
 .control
 set num_threads=1
 save v(vrail) v(xdut.vctrl) v(xdut.sum)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 0.25n
 rusage time
 echo "collapse_edge $&collapse_edge" > collapse_steps.txt
 echo "collapse_clocks $&collapse_clocks" >> collapse_steps.txt

@@ -50,8 +50,8 @@ cload14 ph14 0 28f
 
 .control
 set num_threads=1
-save v(ph0) i(vsense)
-tran 1n $&t_stop
+save v(ph0) i(vsense) v(xcore.phi1_0) v(xcore.phi2_0) v(xcore.phi1_1) v(xcore.phi2_1) v(xcore.phi1_2) v(xcore.phi2_2)
+tran 1n $&t_stop 0 0.25n
 rusage time
 
 * whole ring periods after the core has settled
@@ -63,5 +63,20 @@ let freq_mhz = periods / (last - first) / 1e6
 let c1_pf = charge / (periods * v_sum) * 1e12
 echo "freq_mhz = $&freq_mhz"
 echo "c1_pf = $&c1_pf"
+
+* non-overlap of phi1 and phi2 at half the supply, both ways, in each unit
+let gaps = vector(6)
+let index = 0
+foreach unit 0 1 2
+  meas tran phi1_fall when v(xcore.phi1_$unit)=$&half_vdd fall=1 td=$&first
+  meas tran phi2_rise when v(xcore.phi2_$unit)=$&half_vdd rise=1 td=$&phi1_fall
+  meas tran phi2_fall when v(xcore.phi2_$unit)=$&half_vdd fall=1 td=$&first
+  meas tran phi1_rise when v(xcore.phi1_$unit)=$&half_vdd rise=1 td=$&phi2_fall
+  let gaps[index] = phi2_rise - phi1_fall
+  let gaps[index + 1] = phi1_rise - phi2_fall
+  let index = index + 2
+end
+let nonoverlap_ns = vecmin(gaps) * 1e9
+echo "nonoverlap_ns = $&nonoverlap_ns"
 .endc
 .end

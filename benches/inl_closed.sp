@@ -60,7 +60,7 @@ cload14 ph14 0 28f
 .control
 set num_threads=1
 save v(ph0) v(vcm) v(xdut.sum) v(xdut.vctrl) v(xdut.xcore.phi2_1)
-tran 1n 3.805u
+tran 1n 3.805u 0 0.25n
 rusage time
 
 * level start times, in us after which each level is read

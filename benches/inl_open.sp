@@ -55,7 +55,7 @@ cload14 ph14 0 28f
 .control
 set num_threads=1
 save v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
-tran 1n $&stop
+tran 1n $&stop 0 0.25n
 rusage time
 
 * phase waveforms, timed per level by the inl command bench

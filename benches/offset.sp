@@ -49,9 +49,9 @@ xclock_buffer2 vdda vssa clk2 fb_clk2 phase_buffer
 xnopg0 vdda vssa fb_clk0 en phi1_0 phi1b_0 phi2_0 phi2b_0 nopg
 xnopg1 vdda vssa fb_clk1 en phi1_1 phi1b_1 phi2_1 phi2b_1 nopg
 xnopg2 vdda vssa fb_clk2 en phi1_2 phi1b_2 phi2_2 phi2b_2 nopg
-xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 fc_switch
-xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 fc_switch
-xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 fc_switch
+xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 topa_0 topb_0 fc_switch
+xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 topa_1 topb_1 fc_switch
+xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 topa_2 topb_2 fc_switch
 
 * wire loads as in the core and the top level
 cw_fb_clk0 fb_clk0 vssa 10f
@@ -69,6 +69,12 @@ cw_phi1_2 phi1_2 vssa 10f
 cw_phi1b_2 phi1b_2 vssa 10f
 cw_phi2_2 phi2_2 vssa 10f
 cw_phi2b_2 phi2b_2 vssa 10f
+cw_topa_0 topa_0 vssa 5.3f
+cw_topb_0 topb_0 vssa 5.3f
+cw_topa_1 topa_1 vssa 5.3f
+cw_topb_1 topb_1 vssa 5.3f
+cw_topa_2 topa_2 vssa 5.3f
+cw_topb_2 topb_2 vssa 5.3f
 cw_sum sum vssa 30f
 cw_vctrl vctrl vssa 20f
 * V-to-I gate on vctrl
@@ -85,7 +91,7 @@ let span = windows*period
 let t1_end = t1 + span
 let t2_end = t2 + span
 let t_stop = t2_end + 10n
-tran 0.5n $&t_stop 0 5n
+tran 0.5n $&t_stop 0 0.25n
 rusage time
 meas tran vctrl_first avg v(vctrl) from=$&t1 to=$&t1_end
 meas tran vctrl_second avg v(vctrl) from=$&t2 to=$&t2_end

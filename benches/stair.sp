@@ -78,7 +78,7 @@ vrst rst 0 pwl(0 0 22n 0 22.05n {vdd})
 .control
 set num_threads=1
 save v(vrail) v(xdut.vctrl) v(xdut.sum) v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 0.25n
 rusage time
 
 * counter inputs, replayed into the phase counter bank after the run

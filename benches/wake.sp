@@ -58,7 +58,7 @@ vrst rst 0 pwl(0 0 2n 0 2.05n {vdd})
 .control
 set num_threads=1
 save v(vcm) i(vdda) i(vrail_src) i(vref_sense) v(xdut.vctrl) v(xdut.xcore.ring0) v(xdut.xcore.ring1) v(xdut.xcore.ring2) v(xdut.xcore.ring3) v(xdut.xcore.ring4) v(xdut.xcore.ring5) v(xdut.xcore.ring6) v(xdut.xcore.ring7) v(xdut.xcore.ring8) v(xdut.xcore.ring9) v(xdut.xcore.ring10) v(xdut.xcore.ring11) v(xdut.xcore.ring12) v(xdut.xcore.ring13) v(xdut.xcore.ring14) v(rst) v(en) v(clk) v(ph14) v(ph13) v(ph12) v(ph11) v(ph10) v(ph9) v(ph8) v(ph7) v(ph6) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 0.25n
 rusage time
 
 * counter inputs, replayed into the phase counter bank after the run

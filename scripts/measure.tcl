@@ -72,21 +72,30 @@ proc measure::mean_frequency {edges from to} {
     return [expr {1000.0 * $periods / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
-# Largest distance of points from the line through the first and the last,
-# in percent of the span between them. Points are {x y} pairs in order.
-proc measure::endpoint_inl {points} {
+# Signed distance of each point from the line through the first and the
+# last, in percent of the span between them; positive above the line.
+# Points are {x y} pairs in order.
+proc measure::endpoint_errors {points} {
     if {[llength $points] < 3} { error "measure: INL needs at least three points" }
     lassign [lindex $points 0] x0 y0
     lassign [lindex $points end] x1 y1
     if {$x1 == $x0 || $y1 == $y0} { error "measure: INL end points have no span" }
     set slope [expr {($y1 - $y0) / double($x1 - $x0)}]
-    set worst 0.0
+    set errors {}
     foreach point $points {
         lassign $point x y
-        set deviation [expr {abs($y - ($y0 + $slope * ($x - $x0)))}]
-        set worst [expr {max($worst, $deviation)}]
+        lappend errors [expr {100.0 * ($y - ($y0 + $slope * ($x - $x0))) / abs($y1 - $y0)}]
     }
-    return [expr {100.0 * $worst / abs($y1 - $y0)}]
+    return $errors
+}
+
+# Largest distance of points from that line, in percent of the span.
+proc measure::endpoint_inl {points} {
+    set worst 0.0
+    foreach error [measure::endpoint_errors $points] {
+        set worst [expr {max($worst, abs($error))}]
+    }
+    return $worst
 }
 
 # Time (ns) after which every full period lies within tolerance (a fraction)

@@ -1,5 +1,5 @@
-# Datasheet plots from the typical-corner runs of the stair and inl benches.
-# usage: tclsh plots.tcl STAIR_RUN_FOLDER INL_RUN_FOLDER OUTPUT_FOLDER
+# Datasheet plots from the stair and inl runs of a sign-off run.
+# usage: tclsh plots.tcl SPEC_FOLDER OUTPUT_FOLDER
 
 source [file join [file dirname [info script]] stair.tcl]
 source [file join [file dirname [info script]] inl.tcl]
@@ -10,9 +10,32 @@ proc write_lines {path lines} {
     close $file
 }
 
-proc plot {stair_folder inl_folder output} {
+namespace eval plots {
+    variable corners {tt ss_cold ss_hot ff_cold}
+}
+
+# Closed- and open-loop error of each level against its end-point line, in
+# % of span, at the level's rail: closed loop against the rail, open loop
+# against the level's mean vctrl.
+proc plots::error_lines {inl_folder} {
+    set rows [inl::closed_levels [measure::read_values [file join $inl_folder inl_closed.txt]]]
+    set open [inl::open_levels [measure::read_values [file join $inl_folder inl_open.txt]] $rows]
+    set closed_errors [measure::endpoint_errors [lmap row $rows {
+        list [dict get $row rail] [dict get $row f]
+    }]]
+    set open_errors [measure::endpoint_errors [lmap row $rows frequency $open {
+        list [dict get $row vctrl] $frequency
+    }]]
+    return [lmap row $rows closed $closed_errors opened $open_errors {
+        list [dict get $row rail] $closed $opened
+    }]
+}
+
+proc plot {spec_folder output} {
     set work [file join $output .plotdata]
     file mkdir $work
+    set stair_folder [file join $spec_folder stair tt]
+    set inl_folder [file join $spec_folder inl tt]
 
     # staircase: copy 0 and copy 16 codes against the close edge, rail and vctrl
     set records [stair::read_log [file join $stair_folder phase_counter_bank.log]]
@@ -35,6 +58,17 @@ proc plot {stair_folder inl_folder output} {
         list [dict get $row rail] [dict get $row vctrl] [dict get $row f] $frequency
     }]
 
+    # errors against the end-point lines at every corner
+    set closed_plots {}
+    set open_plots {}
+    foreach corner $plots::corners {
+        set path [file join $work error_$corner.txt]
+        write_lines $path [plots::error_lines [file join $spec_folder inl $corner]]
+        lappend closed_plots "'$path' using 1:2 with linespoints title '$corner'"
+        lappend open_plots "'$path' using 1:3 with linespoints title '$corner'"
+    }
+
+    # wrdata writes one time column, then rail, vctrl and sum
     set script [file join $work plots.gp]
     write_lines $script [list \
         "set terminal pngcairo size 720,480 font 'sans,10'" \
@@ -46,24 +80,32 @@ proc plot {stair_folder inl_folder output} {
         "plot '[file join $work codes_0.txt]' with steps title 'copy 0', '[file join $work codes_16.txt]' with steps title 'copy 16'" \
         "set xlabel 'time (us)'" \
         "set ylabel 'V'" \
-        "plot '[file join $work wave.txt]' using (\$1*1e6):2 with lines title 'rail', '' using (\$3*1e6):4 with lines title 'vctrl'" \
+        "plot '[file join $work wave.txt]' using (\$1*1e6):2 with lines title 'rail', '' using (\$1*1e6):3 with lines title 'vctrl'" \
         "unset multiplot" \
+        "set terminal pngcairo size 800,640 font 'sans,10'" \
         "set output '[file join $output transfer_tt.png]'" \
         "set xrange \[*:*\]" \
-        "set multiplot layout 1,2" \
+        "set multiplot layout 2,2" \
         "set xlabel 'rail (V)'" \
         "set ylabel 'ring frequency (MHz)'" \
         "set key left top" \
-        "plot '[file join $work transfer.txt]' using 1:3 with linespoints title 'closed loop'" \
+        "plot '[file join $work transfer.txt]' using 1:3 with linespoints title 'closed loop, tt'" \
         "set xlabel 'vctrl (V)'" \
-        "plot '[file join $work transfer.txt]' using 2:4 with linespoints title 'open loop'" \
+        "set key right top" \
+        "plot '[file join $work transfer.txt]' using 2:4 with linespoints title 'open loop, tt'" \
+        "set xlabel 'rail (V)'" \
+        "set ylabel 'closed-loop error (% of span)'" \
+        "set key left bottom" \
+        "plot [join $closed_plots {, }]" \
+        "set ylabel 'open-loop error (% of span)'" \
+        "plot [join $open_plots {, }]" \
         "unset multiplot"]
     exec gnuplot $script
     file delete -force $work
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh plots.tcl STAIR_RUN_FOLDER INL_RUN_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh plots.tcl SPEC_FOLDER OUTPUT_FOLDER"
     exit 2
 }
 if {[catch {plot {*}$argv} message]} {

@@ -45,68 +45,16 @@ xbuffer14 vdda vssa ring14 ph14 phase_buffer
 * C1/2 every fifteen. Each dip at sum and each step of vctrl is a third as
 * large for the same loop gain per period. ring2, ring7 and ring12 carry one
 * buffer input more than the other ring nodes.
+* The C1 top plates leave each unit as ports so that the offset bench, which
+* holds the units without the core, can give them their drawn wiring.
 xclock_buffer0 vdda vssa ring2 fb_clk0 phase_buffer
 xnopg0 vdda vssa fb_clk0 en phi1_0 phi1b_0 phi2_0 phi2b_0 nopg
-xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 fc_switch
+xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 topa_0 topb_0 fc_switch
 xclock_buffer1 vdda vssa ring7 fb_clk1 phase_buffer
 xnopg1 vdda vssa fb_clk1 en phi1_1 phi1b_1 phi2_1 phi2b_1 nopg
-xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 fc_switch
+xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 topa_1 topb_1 fc_switch
 xclock_buffer2 vdda vssa ring12 fb_clk2 phase_buffer
 xnopg2 vdda vssa fb_clk2 en phi1_2 phi1b_2 phi2_2 phi2b_2 nopg
-xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 fc_switch
-
-* estimated wire loads
-* From the compacted core's extraction: ring nodes 8.1 to 11.6 fF, phase
-* lines 14 to 19 fF, feedback clocks 11 to 15 fF, phase outputs 5.5 to
-* 6.8 fF, vbp and vbn 53 and 49 fF. The leaves carry their inner nodes'
-* estimates. The LVS netlist is this file without the cw_ lines (make
-* lvs-netlist).
-cw_ring0 ring0 vssa 10f
-cw_ring1 ring1 vssa 10f
-cw_ring2 ring2 vssa 10f
-cw_ring3 ring3 vssa 10f
-cw_ring4 ring4 vssa 10f
-cw_ring5 ring5 vssa 10f
-cw_ring6 ring6 vssa 10f
-cw_ring7 ring7 vssa 10f
-cw_ring8 ring8 vssa 10f
-cw_ring9 ring9 vssa 10f
-cw_ring10 ring10 vssa 10f
-cw_ring11 ring11 vssa 10f
-cw_ring12 ring12 vssa 10f
-cw_ring13 ring13 vssa 10f
-cw_ring14 ring14 vssa 10f
-cw_fb_clk0 fb_clk0 vssa 15f
-cw_phi1_0 phi1_0 vssa 20f
-cw_phi1b_0 phi1b_0 vssa 20f
-cw_phi2_0 phi2_0 vssa 20f
-cw_phi2b_0 phi2b_0 vssa 20f
-cw_fb_clk1 fb_clk1 vssa 15f
-cw_phi1_1 phi1_1 vssa 20f
-cw_phi1b_1 phi1b_1 vssa 20f
-cw_phi2_1 phi2_1 vssa 20f
-cw_phi2b_1 phi2b_1 vssa 20f
-cw_fb_clk2 fb_clk2 vssa 15f
-cw_phi1_2 phi1_2 vssa 20f
-cw_phi1b_2 phi1b_2 vssa 20f
-cw_phi2_2 phi2_2 vssa 20f
-cw_phi2b_2 phi2b_2 vssa 20f
-cw_ph0 ph0 vssa 7f
-cw_ph1 ph1 vssa 7f
-cw_ph2 ph2 vssa 7f
-cw_ph3 ph3 vssa 7f
-cw_ph4 ph4 vssa 7f
-cw_ph5 ph5 vssa 7f
-cw_ph6 ph6 vssa 7f
-cw_ph7 ph7 vssa 7f
-cw_ph8 ph8 vssa 7f
-cw_ph9 ph9 vssa 7f
-cw_ph10 ph10 vssa 7f
-cw_ph11 ph11 vssa 7f
-cw_ph12 ph12 vssa 7f
-cw_ph13 ph13 vssa 7f
-cw_ph14 ph14 vssa 7f
-cw_vbp vbp vssa 50f
-cw_vbn vbn vssa 50f
+xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 topa_2 topb_2 fc_switch
 
 .ends core

@@ -62,6 +62,18 @@ test inl-no-span "end points with no span fail" -body {
     measure::endpoint_inl {{0 1} {1 2} {2 1}}
 } -returnCodes error -match glob -result {*no span*}
 
+test inl-errors-signed "each point's error keeps its sign, in % of span" -body {
+    lmap error [measure::endpoint_errors {{0 0} {1 1.3} {2 1.4} {4 4}}] { format %.2f $error }
+} -result {0.00 7.50 -15.00 0.00}
+
+test inl-errors-falling "a falling transfer has its errors against the same line" -body {
+    lmap error [measure::endpoint_errors {{0 4} {1 3.3} {2 2} {4 0}}] { format %.2f $error }
+} -result {0.00 7.50 0.00 0.00}
+
+test inl-errors-too-few "fewer than three points fail" -body {
+    measure::endpoint_errors {{0 0} {1 1}}
+} -returnCodes error -match glob -result {*at least three*}
+
 test settle-known "settling ends where the last period off by more than 1% ends" -body {
     # periods: 50 50 50 then 40 ns for the rest; final 25 MHz
     set edges {0 50 100 150}

@@ -11,6 +11,8 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=phi1}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=phi1b}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=phi2}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=phi2b}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=topa}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=topb}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=topa}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vssa}
@@ -85,13 +87,3 @@ C {lab_pin.sym} 440 320 0 1 {name=l28 lab=vssa}
 T {half-size dummy on the complement
 soaks up the sum side switch
 charge at release} 360 365 0 0 0.2 0.2 {}
-C {capa.sym} 0 640 0 0 {name=Cw_topa value=6.3f m=1}
-C {lab_pin.sym} 0 610 0 1 {name=l29 lab=topa}
-C {lab_pin.sym} 0 670 0 1 {name=l30 lab=vssa}
-C {capa.sym} 420 640 0 0 {name=Cw_topb value=6.3f m=1}
-C {lab_pin.sym} 420 610 0 1 {name=l31 lab=topb}
-C {lab_pin.sym} 420 670 0 1 {name=l32 lab=vssa}
-T {estimated top-plate wiring, from the
-drawn core's extraction (C1 0.522 pF
-against 0.484 pF without it); the LVS
-netlist leaves it out} -60 685 0 0 0.2 0.2 {}

@@ -308,30 +308,3 @@ C {lab_pin.sym} 440 1600 0 1 {name=l128 lab=vssa}
 T {L=0.2u sets the non-overlap, 0.5 ns
 at tt on the drawn core; the next
 packet leaves T/6 less this after a dump} 360 1645 0 0 0.2 0.2 {}
-C {capa.sym} 0 1920 0 0 {name=Cw_ck value=6f m=1}
-C {lab_pin.sym} 0 1890 0 1 {name=lw0a lab=ck}
-C {lab_pin.sym} 0 1950 0 1 {name=lw0b lab=vssa}
-C {capa.sym} 420 1920 0 0 {name=Cw_ckb value=15f m=1}
-C {lab_pin.sym} 420 1890 0 1 {name=lw1a lab=ckb}
-C {lab_pin.sym} 420 1950 0 1 {name=lw1b lab=vssa}
-C {capa.sym} 840 1920 0 0 {name=Cw_y1 value=9.5f m=1}
-C {lab_pin.sym} 840 1890 0 1 {name=lw2a lab=y1}
-C {lab_pin.sym} 840 1950 0 1 {name=lw2b lab=vssa}
-C {capa.sym} 1260 1920 0 0 {name=Cw_y2 value=9.5f m=1}
-C {lab_pin.sym} 1260 1890 0 1 {name=lw3a lab=y2}
-C {lab_pin.sym} 1260 1950 0 1 {name=lw3b lab=vssa}
-C {capa.sym} 1680 1920 0 0 {name=Cw_q1 value=7f m=1}
-C {lab_pin.sym} 1680 1890 0 1 {name=lw4a lab=q1}
-C {lab_pin.sym} 1680 1950 0 1 {name=lw4b lab=vssa}
-C {capa.sym} 2100 1920 0 0 {name=Cw_q2 value=7f m=1}
-C {lab_pin.sym} 2100 1890 0 1 {name=lw5a lab=q2}
-C {lab_pin.sym} 2100 1950 0 1 {name=lw5b lab=vssa}
-C {capa.sym} 2520 1920 0 0 {name=Cw_d1_1 value=8f m=1}
-C {lab_pin.sym} 2520 1890 0 1 {name=lw6a lab=d1_1}
-C {lab_pin.sym} 2520 1950 0 1 {name=lw6b lab=vssa}
-C {capa.sym} 2940 1920 0 0 {name=Cw_d2_1 value=7f m=1}
-C {lab_pin.sym} 2940 1890 0 1 {name=lw7a lab=d2_1}
-C {lab_pin.sym} 2940 1950 0 1 {name=lw7b lab=vssa}
-T {estimated wiring of the inner nodes, from
-the drawn core's extraction; the LVS
-netlist leaves it out} -60 1965 0 0 0.2 0.2 {}

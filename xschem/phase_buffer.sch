@@ -57,12 +57,3 @@ C {lab_pin.sym} 400 200 0 0 {name=l_M6_g lab=mid2}
 C {lab_pin.sym} 440 230 0 0 {name=l_M6_d lab=out}
 C {lab_pin.sym} 440 200 0 1 {name=l_M6_b lab=vdda}
 T {twice M5 for equal edges} 500 180 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=Cw_mid1 value=3.5f m=1}
-C {lab_pin.sym} 0 370 0 1 {name=lw0a lab=mid1}
-C {lab_pin.sym} 0 430 0 1 {name=lw0b lab=vssa}
-C {capa.sym} 420 400 0 0 {name=Cw_mid2 value=3.9f m=1}
-C {lab_pin.sym} 420 370 0 1 {name=lw1a lab=mid2}
-C {lab_pin.sym} 420 430 0 1 {name=lw1b lab=vssa}
-T {estimated wiring of the inner nodes, from
-the drawn core's extraction; the LVS
-netlist leaves it out} -60 445 0 0 0.2 0.2 {}

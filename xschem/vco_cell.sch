@@ -60,9 +60,3 @@ C {lab_pin.sym} 400 200 0 0 {name=l_M6_g lab=vbn}
 C {lab_pin.sym} 440 230 0 0 {name=l_M6_s lab=vssa}
 C {lab_pin.sym} 440 200 0 1 {name=l_M6_b lab=vssa}
 T {starving source, 4x the vbn diode} 500 180 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=Cw_vp value=3f m=1}
-C {lab_pin.sym} 0 370 0 1 {name=lw0a lab=vp}
-C {lab_pin.sym} 0 430 0 1 {name=lw0b lab=vssa}
-T {estimated wiring of vp, from the drawn
-core's extraction; the LVS netlist
-leaves it out} -60 445 0 0 0.2 0.2 {}
