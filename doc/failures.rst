@@ -417,3 +417,32 @@ The softened clamp still stops the closed loop at ss_cold
   and ss_hot (signoff sim, 2026-12-23, previous OTA and core) and read 0.409
   and 0.395 % INL against 0.380 and 0.376 % without the clamp, so the clamp
   costs INL there and is left out of the design.
+
+Timestep stops came from ngspice's step growth
+  The stops on a timestep too small in the entries above (at vdda in the inl
+  decks, at ibias in the replayed decks) share one cause. In the closed-loop
+  deck at ff_cold on the core's extraction, ngspice had let its internal step
+  grow to 1 ns, the step given to tran, which is also its default largest
+  step, while ring nodes were switching (ring2 moved 0.38 V over the last
+  three accepted points), and the next point then found no solution at any
+  step down to 1e-21 s. gmin at 1e-12 S, itl4 = 100 and maxord = 1 stopped at
+  the same 1.096 us, and rshunt = 1e12 or a 10 pF capacitor across vdda at
+  other times, which is why every change of the circuit or of the options
+  only moved the stops. Every transient deck now gives tran a largest step of
+  0.25 ns (its fourth argument). The benches on the extraction then ran
+  through on their first attempt, and the closed loop at tt took 580.8 s
+  against 749.5 s on the SPICE level without the limit. The retry ladders
+  stay as a fallback, and a bench still prints every retry that it takes.
+
+The offset bench lost its C1 wiring with the leaves' estimates
+  Once the core ran on its extraction, the leaves and the core's SPICE level
+  dropped their estimated wire loads, so that LVS compares the netlist that
+  is simulated. The offset bench holds the three feedback units without the
+  core, and its mean offset at tt moved from -7.9 to +18.5 mV. The units had
+  lost their top-plate wiring, and their C1 fell from 0.516 to 0.484 pF
+  (core bench on the schematic at tt), so at the datasheet frequency the
+  packets were 6.3 % short, about 23 mV of rail at 1.15 V. The C1 top plates
+  are now ports of fc_switch, and the offset bench loads each with 5.3 fF,
+  which gives 0.516 pF at tt as the extraction has it (0.5158 against
+  0.5164 pF). The nopg inner nodes carry no wiring in that bench, so its
+  non-overlap is shorter than the drawn one (0.24 against 0.47 ns at tt).

@@ -37,7 +37,7 @@ proc plot {spec_folder output} {
     set stair_folder [file join $spec_folder stair tt]
     set inl_folder [file join $spec_folder inl tt]
 
-    # staircase: copy 0 and copy 16 codes against the close edge, rail and vctrl
+    # staircase: copy 0 and copy 16 codes over the windows they close, rail and vctrl
     set records [stair::read_log [file join $stair_folder phase_counter_bank.log]]
     foreach copy {0 16} {
         set lines {}
@@ -50,6 +50,7 @@ proc plot {spec_folder output} {
         write_lines [file join $work codes_$copy.txt] $lines
     }
     file copy -force [file join $stair_folder stair_wave.txt] [file join $work wave.txt]
+    set end_us [expr {1e6 * [lindex [lindex [measure::read_lines [file join $work wave.txt]] end] 0]}]
 
     # transfer: closed loop against the rail, open loop against vctrl
     set rows [inl::closed_levels [measure::read_values [file join $inl_folder inl_closed.txt]]]
@@ -71,18 +72,18 @@ proc plot {spec_folder output} {
     # wrdata writes one time column, then rail, vctrl and sum
     set script [file join $work plots.gp]
     write_lines $script [list \
-        "set terminal pngcairo size 720,480 font 'sans,10'" \
+        "set terminal pngcairo size 720,480 font 'sans,10' noenhanced" \
         "set output '[file join $output stair_tt.png]'" \
         "set multiplot layout 2,1" \
         "set ylabel 'code'" \
-        "set xrange \[1.0:*\]" \
+        "set xrange \[1.0:$end_us\]" \
         "set key left top" \
-        "plot '[file join $work codes_0.txt]' with steps title 'copy 0', '[file join $work codes_16.txt]' with steps title 'copy 16'" \
+        "plot '[file join $work codes_0.txt]' with fsteps title 'copy 0', '[file join $work codes_16.txt]' with fsteps title 'copy 16'" \
         "set xlabel 'time (us)'" \
         "set ylabel 'V'" \
         "plot '[file join $work wave.txt]' using (\$1*1e6):2 with lines title 'rail', '' using (\$1*1e6):3 with lines title 'vctrl'" \
         "unset multiplot" \
-        "set terminal pngcairo size 800,640 font 'sans,10'" \
+        "set terminal pngcairo size 800,640 font 'sans,10' noenhanced" \
         "set output '[file join $output transfer_tt.png]'" \
         "set xrange \[*:*\]" \
         "set multiplot layout 2,2" \
