@@ -146,3 +146,9 @@ inl-dense: all layout
 	  line=$$(grep -h "^$$bench $$corner:" build/inl_dense/$${bench}_$$corner.log); \
 	  echo $$corner $$bench $$(echo "$$line" | grep -o 'closed_pct=[^,]*\|f_1v40_mhz=[^,]*'); \
 	done; done; exit $$status
+
+# Analog power at tt split by block, on the core's extraction, from its own
+# configuration because every bench of signoff/ runs in CI.
+.PHONY: power
+power: all
+	signoff sim benches/runs.toml power --corner tt -j 1 --out build/power
