@@ -564,3 +564,133 @@ through on their first attempts: inl at ss_cold 425.0 + 159.2 s and at
 ss_hot 410.5 + 148.7 s, wake at tt 410.5 s. The core's SPICE level stops far
 less often (once at tt in the whole CI run of commit eed8e1c), so the rows
 of ``signoff/hushrail.toml`` stay on it.
+
+Analog power by block
+---------------------
+
+The specification holds the analog power to 250 uW at typical, and the wake
+bench measures it with the rail at 1.40 V, where the ring runs fastest. Its
+``power_uw`` is the supply current from vdda (the 10 uA reference included)
+times vdd, plus the rail source's current times 1.40 V, averaged from 2.3 to
+3.3 us. The power bench splits that figure by block. Its deck
+(``benches/power.sp``) repeats the wake deck's stimulus, loads and options,
+but places bias, the integrator and the core apart at the top, each fed from
+vdda through its own 0 V source, with the top level's estimated wire loads
+of ``spice/hushrail.spice``.
+
+The core is one flat subcircuit in its extraction, so ``scripts/power.tcl``
+rewrites it before the run. Every transistor with its drain or source on
+vdda has that end moved onto the supply of its block, and the block is
+chosen from the net at the transistor's other end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Nets that name it (examples)
+     - Transistors moved
+   * - V-to-I (vco_bias)
+     - ``xvi_*``, ``vbn``, ``vbp`` (``xvi_pf``)
+     - 8
+   * - Ring (15 vco_cell)
+     - ``xstage*_*``, ``ring*`` (``xstage3_vp``)
+     - 30
+   * - Phase buffers (15)
+     - ``xbuffer*_*``, ``ph*`` (``xbuffer7_mid2``, ``ph7``)
+     - 45
+   * - Feedback clock buffers (3)
+     - ``xclock_buffer*_*``, ``fb_clk*`` (``xclock_buffer1_mid1``, ``fb_clk0``)
+     - 9
+   * - nopg (3)
+     - ``xnopg*_*``, ``phi1_*``, ``phi1b_*``, ``phi2_*``, ``phi2b_*`` (``xnopg0_y1``, ``phi1_0``)
+     - 54
+   * - Switches (3 fc_switch)
+     - ``xswitch*_*``, ``topa_*``, ``topb_*``
+     - 0
+
+A transistor on vdda whose other end fits no block, a net that fits two, or
+a line of the core that the script can't read stops the run. Gates, wells
+and capacitors to vdda stay on the core's own vdda pin, which has a 0 V
+source of its own, because they carry no average current over whole
+periods. The currents are averaged over whole ring periods, from the first
+rising edge of ph0 after 2.3 us to the last before 3.3 us (32 periods), and
+the bench fails when the parts miss the total by more than 0.5 %. The run is
+made with::
+
+    make power
+
+which calls ``signoff sim benches/runs.toml power --corner tt -j 1 --out
+build/power``. The tt corner of ``benches/runs.toml`` repeats the
+specification's (tt devices, 1.2 V, 27 C).
+
+The last run was made on 2026-12-23 from 05:12 to 05:19 UTC at commit
+8bc0f36, with the core as its capacitance-only extraction and bias, the OTA
+and the integrator as schematics. It ran through on its first attempt in
+416.1 s of ngspice analysis time (419.2 s user and 0.8 s system CPU for the
+whole target).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (uW)
+     - Share of the total (%)
+   * - OTA, with the rest of the integrator
+     - 101.58
+     - 42.0
+   * - bias
+     - 12.14
+     - 5.0
+   * - V-to-I (vco_bias)
+     - 5.04
+     - 2.1
+   * - Ring (15 vco_cell)
+     - 12.94
+     - 5.4
+   * - Phase buffers (15), with their 28 fF loads
+     - 37.77
+     - 15.6
+   * - Feedback clock buffers (3)
+     - 5.15
+     - 2.1
+   * - nopg (3), with the phase lines and switch gates
+     - 38.27
+     - 15.8
+   * - Switches (3 fc_switch)
+     - 0.00
+     - 0.0
+   * - Core's own vdda pin (gates, wells, capacitors)
+     - 0.06
+     - 0.0
+   * - Reference current, 10 uA at vdda
+     - 12.04
+     - 5.0
+   * - Rail current through RA and RB, at 1.40 V
+     - 16.60
+     - 6.9
+   * - Sum of the parts
+     - 241.60
+     -
+   * - Total from vdda and the rail source
+     - 241.60
+     -
+
+Each row is what its block draws from vdda, so a block's charging of the
+next block's inputs and wiring is counted where the current leaves vdda.
+The ring row carries the inputs of the 18 buffers on the ring nodes, the
+phase buffers carry the phase outputs and the bench's 28 fF on each, and the
+nopg carry the phase lines and the gates of the switches. The fc_switch
+units have no transistor on vdda. The charge that C1 takes from sum comes
+from the rail through RA and from the OTA through C2, so it is counted in
+those rows. The ring ran at 32.88 MHz in the window, as in the inl bench on
+the extraction at tt.
+
+The wake bench was run at the same commit and corner, at the same time::
+
+    signoff sim signoff/hushrail.toml wake --corner tt -j 1 --out build/sim/wake_tt_8bc0f36
+
+It printed ``power_uw = 241.6`` (241.65 uW before rounding, 418.2 s of
+analysis time), on the same netlists (the two runs' cell netlists differ in
+their title line alone). Over the wake bench's own window the power bench's
+total is 241.55 uW and over whole periods 241.60 uW, within 0.05 % of it,
+and the parts add up to the total within 0.001 uW.
