@@ -2,6 +2,9 @@ hushrail offset: integrator and switched capacitor clocked at the 1.15 V frequen
 
 .include $ROOT/spice/integrator.spice
 
+* the operating point at ss and -40 C needs the shunt, as in the other benches
+.option rshunt=1e12
+
 * 20.159 MHz is the datasheet frequency at 1.15 V, so any drift of vctrl is
 * the offset of the integrator and the switched capacitor
 .param period={1/20.159meg}
@@ -9,6 +12,8 @@ hushrail offset: integrator and switched capacitor clocked at the 1.15 V frequen
 .csparam t_first=300n
 .csparam windows=2
 .csparam gap=8
+.csparam supply={vdd}
+.param vctrl_start={vdd-0.3}
 
 * supplies and references
 vdda vdda_src 0 {vdd}
@@ -80,24 +85,53 @@ cw_vctrl vctrl vssa 20f
 * V-to-I gate on vctrl
 xvi_gate vssa vctrl vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-.ic v(sum)=0.45 v(vctrl)={vdd-0.3}
+.ic v(sum)=0.45 v(vctrl)={vctrl_start}
 
 .control
 set num_threads=1
-save v(vctrl)
+save v(vctrl) v(sum)
 let t1 = t_first
 let t2 = t_first + gap*period
 let span = windows*period
 let t1_end = t1 + span
 let t2_end = t2 + span
 let t_stop = t2_end + 10n
+let rail_room = 0.1
 tran 0.5n $&t_stop 0 0.25n
 rusage time
 meas tran vctrl_first avg v(vctrl) from=$&t1 to=$&t1_end
 meas tran vctrl_second avg v(vctrl) from=$&t2 to=$&t2_end
-echo "t_first = $&t1" > offset_values.txt
-echo "t_second = $&t2" >> offset_values.txt
-echo "vctrl_first = $&vctrl_first" >> offset_values.txt
-echo "vctrl_second = $&vctrl_second" >> offset_values.txt
+meas tran sum_first avg v(sum) from=$&t1 to=$&t1_end
+meas tran sum_second avg v(sum) from=$&t2 to=$&t2_end
+
+* The drift is a measurement only while the OTA holds sum, with vctrl clear
+* of both rails. Where the packets outweigh the rail current far enough (wcs
+* passives at -40 C), vctrl rises into vdda from its start, so the run starts
+* again near vssa.
+let held = abs(sum_second - sum_first) lt 1m
+let inside = (vctrl_first gt rail_room) and (vctrl_second gt rail_room)
+let below = (vctrl_first lt supply - rail_room) and (vctrl_second lt supply - rail_room)
+if (not (held and inside and below)) and (vctrl_second gt vctrl_first)
+  echo "note: vctrl rose into vdda, run again from 0.3 V"
+  alterparam vctrl_start=0.3
+  reset
+  tran 0.5n $&t_stop 0 0.25n
+  rusage time
+  meas tran vctrl_first avg v(vctrl) from=$&t1 to=$&t1_end
+  meas tran vctrl_second avg v(vctrl) from=$&t2 to=$&t2_end
+  meas tran sum_first avg v(sum) from=$&t1 to=$&t1_end
+  meas tran sum_second avg v(sum) from=$&t2 to=$&t2_end
+  let held = abs(sum_second - sum_first) lt 1m
+  let inside = (vctrl_first gt rail_room) and (vctrl_second gt rail_room)
+  let below = (vctrl_first lt supply - rail_room) and (vctrl_second lt supply - rail_room)
+end
+if held and inside and below
+  echo "t_first = $&t1" > offset_values.txt
+  echo "t_second = $&t2" >> offset_values.txt
+  echo "vctrl_first = $&vctrl_first" >> offset_values.txt
+  echo "vctrl_second = $&vctrl_second" >> offset_values.txt
+else
+  echo "offset: the OTA lost sum in a window, so no drift is written"
+end
 .endc
 .end
