@@ -80,6 +80,19 @@ let starts[7] = 5.3u
 let starts[8] = 5.63u
 let starts[9] = 5.93u
 let starts[10] = 6.21u
+* the next rail step, by which the period must have ended
+let ends = vector(11)
+let ends[0] = 1.670u
+let ends[1] = 2.520u
+let ends[2] = 3.200u
+let ends[3] = 3.780u
+let ends[4] = 4.270u
+let ends[5] = 4.700u
+let ends[6] = 5.080u
+let ends[7] = 5.430u
+let ends[8] = 5.750u
+let ends[9] = 6.040u
+let ends[10] = 6.32u
 echo "levels = 11" > inl_closed.txt
 let index = 0
 foreach rail 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
@@ -99,6 +112,8 @@ foreach rail 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
   echo "vcm_mean_$&index = $&vcm_mean" >> inl_closed.txt
   echo "sum_release_$&index = $&sum_release" >> inl_closed.txt
   echo "vcm_release_$&index = $&vcm_release" >> inl_closed.txt
+  let level_end = ends[index]
+  echo "end_$&index = $&level_end" >> inl_closed.txt
   let index = index + 1
 end
 .endc
