@@ -417,3 +417,42 @@ The softened clamp still stops the closed loop at ss_cold
   and ss_hot (signoff sim, 2026-12-23, previous OTA and core) and read 0.409
   and 0.395 % INL against 0.380 and 0.376 % without the clamp, so the clamp
   costs INL there and is left out of the design.
+
+The core bench found no ring period at ss and -40 C
+  With vctrl held 0.38 V below vdda, the extracted core's ring runs at
+  0.98 MHz at ss_bcs_cold and 1.24 MHz at ss_high_cold, against 36 to 66 MHz
+  at the sign-off corners. The deck stopped at 0.34 us (0.22 us at 1.32 V),
+  so it never saw three periods after 0.1 us, and ``make crossings`` exited
+  with an error. The deck now pauses at those times and counts the rises of
+  ph0 so far. Until it holds three whole periods after the second rise and
+  after 0.1 us, it runs on to twice the time, at most five times. The first
+  periods after the enable are short while the V-to-I bias settles (52 ns,
+  then 852 ns, then 1016 ns from there on at ss_bcs_cold), so the periods are
+  counted from the later of 0.1 us and the second rise. At the sign-off
+  corners the first pause already holds them, and the core bench gives the
+  same figures as before (tt, ss_hot and ff_cold on commits 27fb40b and
+  cba6fb7, 2026-12-23).
+
+The offset bench lost its start at ss and -40 C
+  At ss and -40 C the offset bench found no operating point, and ngspice's
+  transient fallback dropped the ``.ic``, so vctrl started at vdda, where the
+  disabled integrator parks it. With wcs passives the packets at 20.159 MHz
+  outweigh the rail current and drive vctrl up, so at ss_high_cold it never
+  left vdda and the bench printed -0.02 mV. The deck now sets
+  ``rshunt=1e12``, as the other benches do. From its start 0.3 V below vdda,
+  vctrl still ran into vdda in the second window at ss_high_cold (sum moved
+  by 7.8 mV between the windows), and came within 21 mV of it at ff_wcs_cold
+  (2.2 mV), where the reading was 3.2 mV smaller than from a low start. The
+  drift now counts only while sum moves by less than 1 mV between the
+  windows and vctrl stays 0.1 V inside both rails. When vctrl rose out of
+  that range the deck runs once more from 0.3 V, and when neither run holds
+  the deck writes no drift, so the bench fails. At tt the first run always
+  holds (sum moved by at most 0.09 mV over the 30 samples), and the offset
+  row moved by less than 0.01 mV with the shunt.
+
+The eleven-level closed loop lacked its level ends
+  When the seven-level closed loop began to write the time of the next rail
+  step for each level, so that the INL measurement can check that no period
+  runs past it, the eleven-level deck was left without those lines, and
+  ``make inl-dense`` gave no figure from it ("no value named end_0"). The deck
+  now writes them too.
