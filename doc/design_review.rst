@@ -25,9 +25,13 @@ was eased.
        The ring's V-to-I has a slope factor of 1.7 to 1.9 rather than 1.3, so
        C2 is 1.7 pF instead of 2.3 pF to keep that g. Budget
        66.1 - 8.3 - 0.5 - 6, at least 51 counts.
-     - stair bench at every CI corner (``stair.min_rise_counts``): 59 counts
-       at ss_hot, 60 at ss_cold. The make target with the steps moved
-       through 8 sub-clock offsets is not built yet.
+     - stair bench at every CI corner (``stair.min_rise_counts``): 53 counts
+       at ss_hot and 55 at ss_cold on the extracted core, in the whole
+       sign-off run that the README names. ``make stair-offsets`` moves the
+       steps through 8 sub-clock offsets at ss_hot; its last run, on the
+       extraction of the layout of commit 5fbaeab, read 50 counts at the
+       worst offset (Runs outside CI, section Staircase at sub-clock
+       offsets).
    * - 2
      - Staircase placement. 48-clock levels and 32-clock windows leave a whole
        window in every level only for steps on a window boundary or 16 clocks
@@ -44,10 +48,16 @@ was eased.
      - g is limited by the in-cycle frequency swing and the phase ripple, and
        the V-to-I stays exponential up to the in-cycle peak (about 100 MHz at
        ff_cold).
-     - wake bench at every CI corner (``wake.settle_us``, 0.22 to 0.51 us);
-       the stair waveform at tt settles after each step with no ringing from
-       one period to the next. A step at ff_cold showing the in-cycle peak
-       is not run yet.
+     - wake bench at every CI corner (``wake.settle_us``, 0.218 to 0.336 us
+       on the extracted core). The staircase at ff_cold in the same run is
+       the step there: read period by period from the phase crossings that
+       its deck writes, the ring passes each new level for one period, by
+       at most 1.0 % on the rising steps and 2.2 % on the falling one, and
+       then stays within a band of 0.5 % peak to peak, with no ringing.
+       Its shortest time between ring edges
+       (``stair.min_edge_ps``, 628 ps) bounds the in-cycle peak at about
+       53 MHz (30 such gaps a period), below the 66 MHz that the same core runs at ff_cold with vctrl only
+       0.38 V below vdda (core bench).
    * - 4
      - Ripple SFDR at ss_hot. The log curve's open-loop HD2 at m = 0.38 is
        -20 dBc; at g = 0.8 the closed-loop HD2 is -46.8 dBc, and a 1 MHz floor
@@ -65,10 +75,12 @@ was eased.
      - OTA GBW of at least 125 MHz at ss_hot with 60 degrees of margin; the
        INL budget carries the term.
      - inl bench prints the sum error at each packet release
-       (``inl.sum_error_mv_N``) beside ``inl.closed_pct``, which is 0.35 to
-       0.49 % over the corners. The first OTA reaches 119 MHz at ss_hot, short
-       of the 125 MHz of the plan, and its check against I/(C2 2 pi GBW) is
-       not done yet.
+       (``inl.sum_release_error_mv_N``) beside ``inl.closed_pct``, which is
+       0.271 to 0.346 % over the corners on the extracted core. Its rise from
+       0.90 to 1.40 V is within 3 % of f C1 Vcm / (C2 2 pi UGF) at tt, 13 % at
+       ss_cold, 21 % under at ss_hot and 26 % over at ff_cold, with the loop
+       UGF of the ota bench (INL budget, section Budget at the four
+       corners).
    * - 6
      - Sum settling. At 80 MHz GBW the 30 to 39 mV dump step decays to 0.4 to
        0.9 mV within the 10 ns dump phase.
@@ -337,3 +349,69 @@ the specification and the changed plan.
      - The offset bench drives three clocks a third of a period apart; the
        threshold and the line follow the new C1.
      - offset and stair benches.
+
+Review of the drawn core
+------------------------
+
+The landed core was read as at a design review: a whole sign-off run on a
+clean clone of commit 6e1cf9c, the extracted netlist, the decks and plots,
+and the sign-off benches run on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - The rows held on the extracted core ran on its SPICE level, because
+       ngspice stopped on the extraction with a timestep too small at vdda.
+       At ff_cold the internal step had grown to 1 ns while ring nodes
+       switched, and no option or shunt removed the stop.
+     - serious
+     - Every transient deck gives tran a largest step of 0.25 ns, and every
+       bench that holds the core runs on its extraction.
+     - inl, stair and wake benches on the extraction at every corner in the
+       whole sign-off run that the README names, each on its first attempt:
+       closed-loop INL 0.317, 0.271, 0.280 and 0.346 % at tt, ss_cold,
+       ss_hot and ff_cold.
+   * - 40
+     - Power at tt was 243.0 uW against 250, the OTA taking 101.7 uW, so
+       any added switching load fails the row.
+     - minor
+     - The datasheet splits the power by block, and changes are checked
+       against the split.
+     - wake bench at tt on the extraction (``wake.power_uw``, 241.7 uW);
+       ``make power`` splits it by block (Runs outside CI, section Analog
+       power by block).
+   * - 41
+     - The nopg non-overlap is 0.33 to 0.35 ns at ff_cold on the extraction,
+       under the 0.5 ns of the plan, and no bench held it.
+     - minor
+     - The core bench prints it at every corner.
+     - core bench, ``core.nonoverlap_ns`` (signoff/core.toml): 0.473 ns at
+       tt, 0.768 ns at ss_hot and 0.309 ns at ff_cold, the shortest of both
+       edges in the three units at half the supply.
+   * - 42
+     - The vctrl clamp was dropped for stops that finding 39 may explain.
+       Without it the code is 20 % of span off 32 clocks after a rail
+       collapse at ss_hot.
+     - minor
+     - The clamp retried with the largest step in place.
+     - CLAMP_RUN
+   * - 43
+     - The crossings ran on the core before its rework.
+     - minor
+     - Rerun on the extraction.
+     - CROSSINGS_RUN
+   * - 44
+     - The staircase plot's lower panel had a time axis to 1.4e6 us and no
+       rail trace, and the datasheet had no plot of the INL against the
+       rail.
+     - minor
+     - The plot reads its own columns, and the transfer plot shows the
+       closed- and open-loop error against the rail at every corner.
+     - ``make plots`` from the whole sign-off run that the README names.

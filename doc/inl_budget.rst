@@ -35,9 +35,9 @@ bench as ``inl.budget_vcm_pct``, ``inl.budget_mean_pct``,
 Budget at the four corners
 --------------------------
 
-The figures come from the schematic, in the whole sign-off run that the
-README names (commit eed8e1c, with the OTA's 0.43 pF Miller capacitor), as
-the inl bench prints them.
+The figures come from the core's extraction (capacitance only, with bias
+and the OTA as schematics), in the whole sign-off run that the README
+names, as the inl bench prints them.
 
 .. list-table::
    :header-rows: 1
@@ -48,42 +48,80 @@ the inl bench prints them.
      - ss_hot
      - ff_cold
    * - Closed-loop INL (% of span)
-     - 0.291
-     - 0.293
-     - 0.258
-     - 0.326
+     - 0.317
+     - 0.271
+     - 0.280
+     - 0.346
    * - vcm term (%)
      - 0.000
      - 0.000
      - 0.000
      - 0.000
    * - mean term (%)
-     - 0.008
-     - 0.010
-     - 0.005
-     - 0.014
+     - 0.002
+     - 0.004
+     - 0.006
+     - 0.009
    * - release term (%)
-     - 0.288
-     - 0.211
-     - 0.271
-     - 0.291
+     - 0.282
+     - 0.203
+     - 0.267
+     - 0.290
    * - rest (%)
-     - 0.016
-     - 0.080
-     - 0.041
-     - 0.039
+     - 0.037
+     - 0.073
+     - 0.070
+     - 0.071
 
 The release term is the ramp error and the settling residue together, and
 it leads at every corner. It follows the ring's top frequency against the
-loop bandwidth: at ff_cold the ring runs fastest (40.6 MHz at 1.40 V), and at
+loop bandwidth: at ff_cold the ring runs fastest (41.0 MHz at 1.40 V), and at
 ss_hot the OTA's loop unity-gain frequency is lowest (57 MHz against 92 MHz
-at tt). The larger Miller capacitor slows the loop but damps the recovery of
-sum after each packet, so the release term fell at ss_hot (0.344 % with the
-earlier OTA) and rose at tt (0.239 %). The rest fell at ss_cold from 0.192 %:
-that run had been retried with gmin at 1e-12 S after a timestep stop, and a
-stopped inl deck is now paused and resumed with its own options instead. The
-same closed loop with the earlier OTA, resumed that way, read 0.380 % in all
-at ss_cold, and 0.381 % at reltol 1e-5, against 0.432 % on the gmin retry.
+at tt). Against the schematic with estimated wire loads (0.291, 0.293, 0.258
+and 0.326 % in the sign-off run of commit eed8e1c) the extraction reads a
+little higher at tt, ss_hot and ff_cold and lower at ss_cold, and every
+corner keeps 0.05 % or more of room to the 0.40 % that leaves room for
+mismatch.
+
+The release error moves with the rail as the ramp error predicts. From 0.90
+to 1.40 V the inl bench's ``sum_release_error_mv`` rises by the amounts
+below, against f C1 Vcm / (C2 2 pi UGF) over the same change of f, with C1/C2
+at 0.516/1.85 and the loop unity-gain frequency that the ota bench prints
+at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Ring frequency, 0.90 to 1.40 V (MHz)
+     - 6.71 to 32.87
+     - 5.41 to 26.90
+     - 5.47 to 26.67
+     - 8.31 to 40.97
+   * - Loop unity-gain frequency (MHz)
+     - 91.7
+     - 109.6
+     - 57.1
+     - 160.8
+   * - Rise of the release error, measured (mV)
+     - 5.51
+     - 4.41
+     - 5.90
+     - 5.13
+   * - Rise from the ramp error alone (mV)
+     - 5.70
+     - 3.92
+     - 7.42
+     - 4.06
+
+The two agree within 3 % at tt and 13 % at ss_cold. At ss_hot the measured
+rise is 21 % below the single-pole figure, and at ff_cold 26 % above it,
+where a sixth of a 24 ns period less the non-overlap leaves the least time
+for the residue of the last packet to settle.
 
 
 Where it points
