@@ -86,8 +86,11 @@ was eased.
        0.9 mV within the 10 ns dump phase.
      - minor
      - Same GBW as finding 5.
-     - inl bench; the crossing of ss devices with bcs passives is not run
-       yet.
+     - inl bench at both crossings of ss devices with bcs passives
+       (``make crossings`` on the extraction, Crossings of the
+       specification's ranges): release term 0.244 % at ss_bcs_cold and
+       0.361 % at ss_bcs_hot, closed-loop INL 0.335 and 0.385 % against
+       0.5 %.
    * - 7
      - Model agreement. Each dump pulls sum about 3 mV below Vcm on average,
        a shift of 2.8 counts (1.1 % of span) that a model holding RA and RB
@@ -213,10 +216,10 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
      - Range margin of 1.6 %: 44.30 MHz at 1.40 V at ff_cold against 45.
      - minor
      - C1 grows by 4.4 %.
-     - inl bench, ``inl.f_1v40_mhz``: 40.6 MHz at ff_cold on the schematic
-       in the whole sign-off run of commit eed8e1c; 40.1 and 41.4 MHz at the two crossings of
-       ss devices with bcs passives on the first drawn core's extraction
-       (``make crossings``).
+     - inl bench, ``inl.f_1v40_mhz``: 40.97 MHz at ff_cold on the extraction
+       in the whole sign-off run that the README names; 38.97 and 38.67 MHz
+       at the two crossings of ss devices with bcs passives, also on the
+       extraction (``make crossings``).
    * - 19
      - Sign-off cost. 191 CPU-minutes for half the specification.
      - serious
@@ -406,7 +409,12 @@ and the sign-off benches run on the extraction.
      - The crossings ran on the core before its rework.
      - minor
      - Rerun on the extraction.
-     - CROSSINGS_RUN
+     - ``make crossings`` on the extraction with the largest step, on
+       commit cba6fb7 (Crossings of the specification's ranges): every row
+       with a limit met at the five crossings, and every bench giving its
+       figure at each of them. The core bench runs on until it holds three
+       ring periods where the ring runs near 1 MHz, and the offset bench
+       starts again from a low vctrl where vctrl rises into vdda.
    * - 44
      - The staircase plot's lower panel had a time axis to 1.4e6 us and no
        rail trace, and the datasheet had no plot of the INL against the
