@@ -32,11 +32,6 @@ xc2 ret sum cap_cmim w=35.1e-6 l=35.1e-6 m=1
 * output load: V-to-I input device, wire, and a replica of C2 into a copy of sum
 xvtoi vssa out vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 cwire out 0 20f
-* vctrl clamp at rest: its copies of the V-to-I input and its pass device, all
-* with clamp_gate at vdda
-xclamp_replica1 vdda out vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xclamp_replica2 vdda out vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xclamp_pass sumr vdda out vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc2r out sumr cap_cmim w=35.1e-6 l=35.1e-6 m=1
 xrar rail sumr vssa rppd w=0.5e-6 l=157.3e-6 b=0 m=1
 xrbr sumr vssa vssa rppd w=0.5e-6 l=214.4e-6 b=0 m=1

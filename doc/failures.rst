@@ -417,3 +417,44 @@ The softened clamp still stops the closed loop at ss_cold
   and ss_hot (signoff sim, 2026-12-23, previous OTA and core) and read 0.409
   and 0.395 % INL against 0.380 and 0.376 % without the clamp, so the clamp
   costs INL there and is left out of the design.
+
+The clamp retried on the extraction was slow to take hold
+  With the maximum step of 0.25 ns in every deck, the clamp across C2 was
+  built again (commit 9394ac3): one copy of the V-to-I input device against
+  a sink of 10 to 19 nA, gating a 4 um PMOS from vctrl to sum. Its INL
+  stayed within 0.014 % of span of the unclamped circuit at all four corners
+  and ``make collapse`` met its criteria at ss_hot (0.46 % of span). But
+  clamp_gate falls on the sink current alone, so at ss_hot the clamp held
+  vctrl only 0.6 us after the rail fell, and a shorter collapse would leave
+  vctrl at vdda. The next clamp (commit 8fc7849) has two copies, twice the
+  sink (21 to 30 nA) and a 2 um pass device, and takes hold after 0.45 us at
+  ss_hot and 0.3 us at ff_cold with the same threshold. It met ``make
+  collapse`` at both corners (0.47 and 0.42 %) without a stop, but missed
+  the comparison of the closed-loop INL at ss_cold (next entry), so neither
+  clamp is in the design.
+
+The first INL level at ss_cold is read before the loop has settled
+  At ss_cold the ring restarts only about 0.9 us after the enable, as vctrl
+  comes down from vdda. Without a clamp, the closed loop held at 0.90 V for
+  3.2 us in a deck run by hand gives periods of 5.5245, 5.4134, 5.4032 and
+  then 5.4040 MHz, and the inl bench reads the second of them, 0.17 % fast.
+  The faster clamp of commit 8fc7849 pulls vctrl down sooner after the
+  enable, so its first level reads 5.4034 MHz and its INL 0.2987 % against
+  0.2711 % without a clamp. Put the unclamped reading of 5.4134 MHz in place
+  of its own and the clamped run reads 0.2748 %. So the settled INL at
+  ss_cold is about 0.30 % of span, and the sign-off figure reads about 0.03
+  % low. The bench was not changed here.
+
+The collapse bench stops at ff_cold with and without a clamp
+  ``make collapse`` at ff_cold stopped with "Timestep too small" at 3.88 us
+  without a clamp (commit 27fb40b) and at 2.43 us with the clamp of commit
+  9394ac3, both in ordinary loop operation. Paused 1 ns before the stop and
+  resumed, the run without the clamp went through (7.10 % of span, 72 clocks
+  to recover), and the one with it stopped again at 4.37 us and, resumed
+  there too, read 0.41 %. A short collapse deck without the counter, run by
+  hand at ff_cold, stopped with that clamp, with its pass device alone held
+  off, and with a plain 2 fF capacitor from sum to vctrl in place of the
+  clamp, and ran through with none of them or with the comparator alone. The
+  stops therefore come from the step history, which any change of the
+  circuit moves, and the step limit makes them rarer without removing them.
+  Nothing was changed for them.

@@ -1,4 +1,4 @@
-* integrator: ota, C2, RA, RB, the vctrl clamp and the disable state
+* integrator: ota, C2, RA, RB and the disable state
 
 .subckt integrator vdda vssa vrail vcm sum vctrl ibias en
 
@@ -44,21 +44,5 @@ xinv_n en_b en vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.10p ad=0.10p 
 
 * park
 xpark vctrl en vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ weak pull-up, the ring's V-to-I is off at vdda
-
-* vctrl clamp
-* Two copies of the V-to-I input device on vctrl work against a sink of about
-* 25 nA. Once vctrl rises to where the ring is nearly stopped, clamp_gate
-* falls and the pass device closes a path across C2, which holds vctrl there
-* whatever the rail does. With the rail at 0.90 V the copies still carry 12 to
-* 22 times the sink, so clamp_gate sits at vdda and the pass device is off.
-* While disabled the reference is off and xcl_off holds clamp_gate at vdda, so
-* vctrl stays parked at vdda.
-xcl_source clamp_ref ibias vdda vdda sg13_lv_pmos w=0.5u l=8u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 0.4 uA from the 10 uA unit
-xcl_diode clamp_ref clamp_ref vssa vssa sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long, so the narrow sink copies it over corners
-xcl_sink clamp_gate clamp_ref vssa vssa sg13_lv_nmos w=0.6u l=30u ng=1 m=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ 21 to 30 nA, long for a steep threshold
-xcl_replica1 clamp_gate vctrl vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ same device as the V-to-I input
-xcl_replica2 clamp_gate vctrl vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ second copy, so the sink and the engagement can be twice as fast
-xcl_pass sum clamp_gate vctrl vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 10 uA at a rail of 0 V with clamp_gate near vssa at ss_cold
-xcl_off clamp_gate en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ pass device off while disabled
 
 .ends integrator
