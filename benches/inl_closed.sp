@@ -6,8 +6,10 @@ hushrail static transfer: closed loop over seven rail levels
 * Each level is timed over one whole period of ph0, which holds six packets.
 * It is read after three periods of its own at the slowest corner, where the
 * loop has closed to under 1e-3 of its step, 0.02 % of span. The first level
-* waits 0.95 us after the enable, as the loop wakes from vctrl parked high. A packet counts as released when phi2 of
-* the middle unit falls through 90 % of vdda, before its switch opens.
+* waits 1.55 us after the enable: vctrl comes down from vdda on the small
+* rail current of 0.90 V, and at ss_cold the ring restarts only about 0.9 us
+* after the enable. A packet counts as released when phi2 of the middle unit
+* falls through 90 % of vdda, before its switch opens.
 * The operating point of the disabled monitor at ss_cold converges only with
 * a shunt of 1 TOhm on every node (1 pA/V, far below any current of interest).
 .option reltol=1e-4 rshunt=1e12
@@ -33,9 +35,9 @@ ccm vcm 0 100p
 * enable at 0.3 us, rail levels
 ven en_src 0 pwl(0 0 0.3u 0 0.3001u {vdd})
 ren en_src en 100
-vrail_src rail_src 0 pwl(0 0.90 1.670u 0.90 1.671u 1.00 2.250u 1.00 2.251u 1.10
-+ 2.670u 1.10 2.671u 1.15 3.025u 1.15 3.026u 1.20 3.345u 1.20 3.346u 1.30
-+ 3.595u 1.30 3.596u 1.40)
+vrail_src rail_src 0 pwl(0 0.90 2.270u 0.90 2.271u 1.00 2.850u 1.00 2.851u 1.10
++ 3.270u 1.10 3.271u 1.15 3.625u 1.15 3.626u 1.20 3.945u 1.20 3.946u 1.30
++ 4.195u 1.30 4.196u 1.40)
 rrail rail_src vrail 100
 
 xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
@@ -60,27 +62,27 @@ cload14 ph14 0 28f
 .control
 set num_threads=1
 save v(ph0) v(vcm) v(xdut.sum) v(xdut.vctrl) v(xdut.xcore.phi2_1)
-tran 1n 3.805u 0 0.25n
+tran 1n 4.405u 0 0.25n
 rusage time
 
 * level start times, in us after which each level is read
 let starts = vector(7)
-let starts[0] = 1.25u
-let starts[1] = 2.01u
-let starts[2] = 2.50u
-let starts[3] = 2.88u
-let starts[4] = 3.215u
-let starts[5] = 3.495u
-let starts[6] = 3.72u
+let starts[0] = 1.85u
+let starts[1] = 2.61u
+let starts[2] = 3.1u
+let starts[3] = 3.48u
+let starts[4] = 3.815u
+let starts[5] = 4.095u
+let starts[6] = 4.32u
 * the next rail step, by which the period must have ended
 let ends = vector(7)
-let ends[0] = 1.670u
-let ends[1] = 2.250u
-let ends[2] = 2.670u
-let ends[3] = 3.025u
-let ends[4] = 3.345u
-let ends[5] = 3.595u
-let ends[6] = 3.805u
+let ends[0] = 2.27u
+let ends[1] = 2.85u
+let ends[2] = 3.27u
+let ends[3] = 3.625u
+let ends[4] = 3.945u
+let ends[5] = 4.195u
+let ends[6] = 4.405u
 echo "levels = 7" > inl_closed.txt
 let index = 0
 foreach rail 0.90 1.00 1.10 1.15 1.20 1.30 1.40

@@ -7,8 +7,9 @@ hushrail static transfer: closed loop over eleven rail levels 50 mV apart
 * It is read after at least four periods of its own at the slowest corner,
 * where the loop has closed to under 1e-4 of its step. Level lengths take
 * the slowest ring as 0.85 times 6.4 MHz + 44.2 MHz/V above 0.90 V, the ss
-* corners' transfer. The first level waits 0.95 us after the enable, as the
-* loop wakes from vctrl parked high. A packet counts as released when phi2 of
+* corners' transfer. The first level waits 1.55 us after the enable, as the
+* loop wakes from vctrl parked high, which at ss_cold restarts the ring only
+* about 0.9 us after the enable. A packet counts as released when phi2 of
 * the middle unit falls through 90 % of vdda, before its switch opens.
 * The operating point of the disabled monitor at ss_cold converges only with
 * a shunt of 1 TOhm on every node (1 pA/V, far below any current of interest).
@@ -35,11 +36,11 @@ ccm vcm 0 100p
 * enable at 0.3 us, rail levels
 ven en_src 0 pwl(0 0 0.3u 0 0.3001u {vdd})
 ren en_src en 100
-vrail_src rail_src 0 pwl(0 0.90 1.670u 0.90 1.671u 0.95 2.520u 0.95 2.521u 1.00
-+ 3.200u 1.00 3.201u 1.05 3.780u 1.05 3.781u 1.10 4.270u 1.10
-+ 4.271u 1.15 4.700u 1.15 4.701u 1.20 5.080u 1.20 5.081u 1.25
-+ 5.430u 1.25 5.431u 1.30 5.750u 1.30 5.751u 1.35 6.040u 1.35
-+ 6.041u 1.40)
+vrail_src rail_src 0 pwl(0 0.90 2.270u 0.90 2.271u 0.95 3.120u 0.95 3.121u 1.00
++ 3.800u 1.00 3.801u 1.05 4.380u 1.05 4.381u 1.10 4.870u 1.10
++ 4.871u 1.15 5.300u 1.15 5.301u 1.20 5.680u 1.20 5.681u 1.25
++ 6.030u 1.25 6.031u 1.30 6.350u 1.30 6.351u 1.35 6.640u 1.35
++ 6.641u 1.40)
 rrail rail_src vrail 100
 
 xdut vdda vssa vrail vcm ibias en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 hushrail
@@ -64,35 +65,35 @@ cload14 ph14 0 28f
 .control
 set num_threads=1
 save v(ph0) v(vcm) v(xdut.sum) v(xdut.vctrl) v(xdut.xcore.phi2_1)
-tran 1n 6.32u 0 0.25n
+tran 1n 6.92u 0 0.25n
 rusage time
 
 * level start times, in us after which each level is read
 let starts = vector(11)
-let starts[0] = 1.25u
-let starts[1] = 2.22u
-let starts[2] = 2.96u
-let starts[3] = 3.57u
-let starts[4] = 4.09u
-let starts[5] = 4.54u
-let starts[6] = 4.94u
-let starts[7] = 5.3u
-let starts[8] = 5.63u
-let starts[9] = 5.93u
-let starts[10] = 6.21u
+let starts[0] = 1.85u
+let starts[1] = 2.82u
+let starts[2] = 3.56u
+let starts[3] = 4.17u
+let starts[4] = 4.69u
+let starts[5] = 5.14u
+let starts[6] = 5.54u
+let starts[7] = 5.9u
+let starts[8] = 6.23u
+let starts[9] = 6.53u
+let starts[10] = 6.81u
 * the next rail step, by which the period must have ended
 let ends = vector(11)
-let ends[0] = 1.670u
-let ends[1] = 2.520u
-let ends[2] = 3.200u
-let ends[3] = 3.780u
-let ends[4] = 4.270u
-let ends[5] = 4.700u
-let ends[6] = 5.080u
-let ends[7] = 5.430u
-let ends[8] = 5.750u
-let ends[9] = 6.040u
-let ends[10] = 6.32u
+let ends[0] = 2.27u
+let ends[1] = 3.12u
+let ends[2] = 3.8u
+let ends[3] = 4.38u
+let ends[4] = 4.87u
+let ends[5] = 5.3u
+let ends[6] = 5.68u
+let ends[7] = 6.03u
+let ends[8] = 6.35u
+let ends[9] = 6.64u
+let ends[10] = 6.92u
 echo "levels = 11" > inl_closed.txt
 let index = 0
 foreach rail 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
