@@ -147,11 +147,14 @@ was eased.
      - Windup after a rail collapse. Below V0 the integrator drives vctrl to
        vdda, and crossing the V-to-I's dead zone back takes 35 to 80 clocks.
      - minor
-     - A clamp holds vctrl a little above the ring's turn-on. Not built
-       yet: a follower clamp must sink the OTA's whole pull-up current, which
-       its first sizing could not do within 0.2 V of the turn-on. While
-       disabled, vctrl is parked at vdda.
-     - The rail collapse make target is not built yet.
+     - A clamp holds vctrl a little above the ring's turn-on. None is in
+       the design yet: the clamps across C2 that meet the collapse could not
+       be shown idle in normal operation (finding 42). While disabled, vctrl
+       is parked at vdda.
+     - ``make collapse`` at ss_hot and ff_cold (Runs outside CI, section
+       Rail collapse): without a clamp the worst window 32 clocks after the
+       return is 20.07 % of span off at ss_hot (schematic) and 7.10 % at
+       ff_cold (extraction, 2026-12-23), against 1 %.
 
 The headroom of the PMOS input pair at Vcm = 0.45 V and of the sum switches
 at ss, 1.08 V and -40 C was not shown as a fault for lack of threshold data;
@@ -404,7 +407,14 @@ and the sign-off benches run on the extraction.
        collapse at ss_hot.
      - minor
      - The clamp retried with the largest step in place.
-     - CLAMP_RUN
+     - ``make collapse`` and the inl bench at every corner, on the
+       extraction with the largest step (Design failures, and the vctrl_clamp
+       row of the pending list): a clamp met the collapse at both corners
+       (0.47 and 0.42 % of span) without a stop, but its closed-loop INL
+       differs from the run without it by up to 0.027 % of span at ff_cold,
+       more than the 0.02 % taken as the sign of an idle clamp, so it is not
+       built in. The collapse deck without a clamp still stops at ff_cold,
+       so the largest step makes those stops rarer without removing them.
    * - 43
      - The crossings ran on the core before its rework.
      - minor

@@ -160,7 +160,7 @@ The compacted core's inner nets carry no estimate
   the row made them heavier, not lighter. The closed-loop INL deck also
   stopped at tt on the extraction, and on the SPICE level without wire
   loads, with "Timestep too small ... trouble with node vdda" near 1 us, and
-  ran only on its trtol retry (``doc/runs.rst``).
+  ran only on its trtol retry (Runs outside CI).
 
 The drawn C1 units came out 6 % large
   The six 85.6 fF units measured 0.548 pF at tt on the extraction, 6 % above
@@ -429,10 +429,14 @@ Timestep stops came from ngspice's step growth
   the same 1.096 us, and rshunt = 1e12 or a 10 pF capacitor across vdda at
   other times, which is why every change of the circuit or of the options
   only moved the stops. Every transient deck now gives tran a largest step of
-  0.25 ns (its fourth argument). The benches on the extraction then ran
-  through on their first attempt, and the closed loop at tt took 580.8 s
-  against 749.5 s on the SPICE level without the limit. The retry ladders
-  stay as a fallback, and a bench still prints every retry that it takes.
+  0.25 ns (its fourth argument). The inl, staircase and wake-up benches on
+  the extraction then ran through on their first attempt at every corner
+  (signoff sim of each at each corner on commit 27fb40b, and the whole
+  sign-off run that the README names), and the closed loop at tt is cheaper
+  than on the SPICE level without the limit (580.8 against 749.5 s in the
+  runs of the Design review, section Review of the drawn core). The retry
+  ladders stay as a fallback, and a bench still prints every retry that it
+  takes. The collapse deck still stops at ff_cold (below).
 
 The offset bench lost its C1 wiring with the leaves' estimates
   Once the core ran on its extraction, the leaves and the core's SPICE level
@@ -522,7 +526,16 @@ The first INL level at ss_cold is read before the loop has settled
   0.2711 % without a clamp. Put the unclamped reading of 5.4134 MHz in place
   of its own and the clamped run reads 0.2748 %. So the settled INL at
   ss_cold is about 0.30 % of span, and the sign-off figure reads about 0.03
-  % low. The bench was not changed here.
+  % low. The closed-loop decks now read their first level 1.55 us after the
+  enable instead of 0.95 us (commit 703497d). The first level then reads
+  5.4042 MHz at ss_cold and 5.4795 MHz at ss_hot, which had also been read
+  0.15 % fast, and the same at tt and ff_cold as before, and the INL reads
+  0.3322 % at ss_cold and 0.2688 % at ss_hot. With the clamp of commit
+  8fc7849 on the same schedule the INL is 0.3088, 0.3126, 0.2803 and
+  0.3692 % at tt, ss_cold, ss_hot and ff_cold against 0.3081, 0.3322, 0.2688
+  and 0.3423 % without it, 0.027 % apart at ff_cold, so that clamp stays out
+  too. These differences are of the size of the closed loop's numerical
+  spread, so the INL comparison can't show the clamp idle, nor busy.
 
 The collapse bench stops at ff_cold with and without a clamp
   ``make collapse`` at ff_cold stopped with "Timestep too small" at 3.88 us

@@ -142,8 +142,8 @@ wiring of the nopg's inner nodes still stretched the non-overlap to 0.91 to
 regrouped in the layout and its delay devices at 0.2 um, the extraction's
 non-overlap is 0.50 to 0.53 ns at tt and 0.33 to 0.35 ns at ff_cold, as on
 the schematic before (the core bench now prints the shortest gap of both
-edges in the three units, 0.47 ns at tt and 0.31 ns at ff_cold), and its release term is 0.345 % at ss_hot
-(``doc/runs.rst``).
+edges in the three units, 0.47 ns at tt and 0.31 ns at ff_cold), and its
+release term was 0.345 % at ss_hot with the earlier OTA (Runs outside CI).
 
 The OTA was then given a 0.43 pF Miller capacitor for the crossings of ss
 devices with bcs passives, where the packets come 4.3 ns apart and the

@@ -9,10 +9,11 @@ recorded as it came out.
 The extracted core is the capacitance-only extraction of the drawn core that
 ``signoff sim`` makes from ``build/layout/core.gds``, with the bias and the
 OTA as schematics. The layout changed several times on 2026-12-22, so each
-table names the layout that its runs used. The configurations run the core's
-SPICE level with its estimated wire loads again since commit 28cd240, and
-the runs recorded here were made before that, except those of the last
-section, which set the extraction for the run.
+table names the layout that its runs used. Between commit 28cd240 and
+commit 27fb40b the configurations ran the core's SPICE level with estimated
+wire loads, and the sections on the extraction made then set it for their
+runs by hand. Since commit 27fb40b every configuration simulates the
+extraction, and ``make`` targets need no change for it.
 
 Staircase at sub-clock offsets
 ------------------------------
@@ -563,7 +564,9 @@ trtol = 1 retry did not finish within the 25 minutes. The ss corners ran
 through on their first attempts: inl at ss_cold 425.0 + 159.2 s and at
 ss_hot 410.5 + 148.7 s, wake at tt 410.5 s. The core's SPICE level stops far
 less often (once at tt in the whole CI run of commit eed8e1c), so the rows
-of ``signoff/hushrail.toml`` stay on it.
+of ``signoff/hushrail.toml`` stayed on it until the largest step of 0.25 ns
+removed these stops (Design failures, Timestep stops came from ngspice's
+step growth).
 
 Analog power by block
 ---------------------
