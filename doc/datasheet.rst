@@ -11,13 +11,15 @@ straight line in the rail, whatever the ring's own curve. A phase counter
 samples the 15 ring phases on every 100 MHz clock, adds the phases that
 toggled, and closes a 32-clock window into a 9-bit code.
 
-Every figure here comes from the schematic (xschem leaves and the SPICE
-levels above them, with junction areas and estimated wire loads), simulated
-in ngspice by ``signoff run signoff/hushrail.toml``. The core (ring, V-to-I,
-phase buffers, nopg and the switched capacitor) is drawn and passes DRC and
-LVS, and its extraction meets the power and INL rows at the corners where it
-was run, but not every bench has been run on it, so the rows are not yet
-judged on it (see Layout).
+Every figure here comes from ngspice, with the core (V-to-I, ring, phase
+buffers, nopg and the switched capacitor) as the capacitance-only extraction
+of its layout and the bias block, the OTA and the rest of the integrator as
+schematics (xschem leaves and the SPICE levels above them, with junction
+areas and the top level's estimated wire loads), simulated by ``signoff run
+signoff/hushrail.toml`` in the whole sign-off run that the README names.
+The offset bench holds the integrator and the three feedback units without
+the core, so it runs on their schematics. Each table says where a figure
+comes from otherwise.
 
 Transfer
 --------
@@ -107,9 +109,9 @@ threshold at the 1.00 V code (116), worst over all 32 copies.
 Performance
 -----------
 
-The figures come from the schematic, simulated by the whole sign-off run
-that the README names, at the four corners of the specification: tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and
+The figures come from the extracted core in the whole sign-off run that the
+README names, at the four corners of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 105 C, wcs) and
 ff_cold (1.32 V, -40 C, bcs). The power is taken with the rail at 1.40 V,
 where the ring draws most, after the wake-up has been measured at 1.2 V.
 
@@ -124,26 +126,26 @@ where the ring draws most, after the wake-up has been measured at 1.2 V.
      - ff_cold
    * - Closed-loop INL (% of span)
      - at most 0.5
-     - 0.291
-     - 0.293
-     - 0.258
-     - 0.326
+     - 0.308
+     - 0.332
+     - 0.269
+     - 0.342
    * - Open-loop INL of the same ring (% of span)
      - printed
-     - 16.8
-     - 16.5
-     - 16.2
-     - 17.9
+     - 17.4
+     - 16.7
+     - 16.6
+     - 18.3
    * - Ring frequency at 1.40 V (MHz)
      - at most 45
-     - 32.68
-     - 26.81
-     - 26.58
-     - 40.62
+     - 32.87
+     - 26.89
+     - 26.66
+     - 40.97
    * - Smallest staircase rise (counts)
      - at least 50
-     - 68
-     - 56
+     - 69
+     - 55
      - 53
      - 88
    * - Most ring edges in one clock
@@ -158,24 +160,30 @@ where the ring draws most, after the wake-up has been measured at 1.2 V.
      - 0
      - 0
      - 0
+   * - Shortest time between ring edges (ps)
+     - printed
+     - 826
+     - 801
+     - 1047
+     - 628
    * - Flag delay (clocks)
      - at most 64 at tt
      - 57
      - 46
      - 48
-     - not raised by 12 of 32 copies
+     - not raised by 13 of 32 copies
    * - Staircase code against the line (mV)
      - at most 40 at tt
-     - 25.67
-     - 133.5
-     - 141.2
-     - 128.4
+     - 21.82
+     - 131.6
+     - 137.4
+     - 136.1
    * - Wake-up to 1 % (us)
      - at most 2
-     - 0.280
-     - 0.420
-     - 0.344
-     - 0.223
+     - 0.274
+     - 0.307
+     - 0.336
+     - 0.218
    * - OTA phase margin (degrees)
      - at least 60
      - 101.0
@@ -184,33 +192,101 @@ where the ring draws most, after the wake-up has been measured at 1.2 V.
      - 98.8
    * - Analog power, rail at 1.40 V (uW)
      - at most 250 at tt
-     - 243.0
-     - 177.5
-     - 186.8
-     - 325.7
+     - 241.6
+     - 177.2
+     - 186.3
+     - 323.4
    * - Disabled supply current (uA)
      - printed
-     - 0.022
+     - 0.021
      - 0.001
      - 0.071
-     - 0.033
+     - 0.032
 
 Off tt the codes move with RA x C1 before trim, so the flag delay and the
-code error are held at tt only; at ff_cold the 0.95 V level reads close to
-the 1.00 V threshold, and 12 of the 32 copies do not raise the flag.
+code error are held at tt only. At ff_cold the 0.95 V level reads close to
+the 1.00 V threshold of 116, and 13 of the 32 copies do not raise the flag.
 
 The 3-sigma offset referred to the rail, from 30 fixed-seed mismatch samples
 of the integrator and the three feedback units clocked at the 1.15 V
-frequency, spans -20.7 to 4.9 mV at tt, against a limit of +-40 mV.
+frequency, spans -16.5 to 8.9 mV at tt, against a limit of +-40 mV. The units'
+C1 top plates carry 5.3 fF each in that bench, which gives them the 0.516 pF
+of the extraction.
 
-While disabled, every ring node rests within 0.001 mV of a rail, and vcm moves
-by at most 0.41 mV when the monitor is enabled. No brown-out flag was raised
-in the wake-up runs.
+While disabled, every ring node rests within 0.001 mV of a rail, and
+vcm moves by at most 0.41 mV when the monitor is enabled. No brown-out
+flag was raised in the wake-up runs.
 
 Each packet of C1/6 pulls sum down for about 1 ns, and the OTA brings it
 back before the next unit releases its packet a sixth of a period later. At
-1.40 V sum at release still sits 4.5 to 6.0 mV above its level at 0.90 V, which
-is most of the INL (``doc/inl_budget.rst``).
+1.40 V sum at release still sits 4.4 to 5.9 mV above its level at 0.90 V,
+which is most of the INL (INL budget).
+
+The core bench (``signoff run signoff/core.toml``, extracted core, vctrl held
+0.38 V below vdda, sum held at vcm) measures the switched capacitance and
+the nopg's non-overlap, the shortest time at half the supply from phi1 or
+phi2 falling to the other rising, in the three units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Switched capacitance (pF)
+     - 0.516
+     - 0.570
+     - 0.464
+   * - Ring frequency (MHz)
+     - 44.60
+     - 35.63
+     - 66.07
+   * - nopg non-overlap (ns)
+     - 0.472
+     - 0.768
+     - 0.309
+
+The plan's 0.5 ns of non-overlap at ff_cold is not reached, and it stands in
+the pending list. The closed loop at ff_cold holds this non-overlap and meets
+its INL row.
+
+Power by block
+--------------
+
+The analog power at tt, 241.6 uW with the rail at 1.40 V, splits by block as
+below, on the extraction (``make power``, commit 8bc0f36, 2026-12-23; Runs
+outside CI, section Analog power by block). Each row is what its block draws
+from vdda, so a block's charging of the next block's inputs and wiring is
+counted where the current leaves vdda. The switches draw nothing from vdda:
+the charge that C1 takes from sum comes from the rail through RA and from the
+OTA through C2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+   * - OTA, with the rest of the integrator
+     - 101.6
+   * - Bias block
+     - 12.1
+   * - V-to-I
+     - 5.0
+   * - Ring (15 stages)
+     - 12.9
+   * - Phase buffers (15), with their 28 fF loads
+     - 37.8
+   * - Feedback clock buffers (3)
+     - 5.2
+   * - nopg (3), with the phase lines and switch gates
+     - 38.3
+   * - Reference current, 10 uA at vdda
+     - 12.0
+   * - Rail current through RA and RB, at 1.40 V
+     - 16.6
+   * - Total
+     - 241.6
 
 Layout
 ------
@@ -240,34 +316,28 @@ six short tracks. sum runs on its own track under the switches, away from
 the phase lines. The block is 237.9 um by 83.6 um (19,877 um2). It has no
 DRC errors in the kit's KLayout deck and matches its schematic in LVS
 (``signoff run signoff/core.toml``, which also runs the core bench on the
-extraction: 0.517 pF of switched capacitance at tt, 0.464 pF at ff_cold and
-0.570 pF at ss_hot).
+extraction, as given under Performance).
 
-The estimated wire loads of the schematic come from its extraction
-(``signoff extract signoff/core.toml core``): ring nodes 8.1 to 8.5 fF, and
-10.3 to 11.6 fF on the three that feed a clock buffer, against 10 fF; phase
-lines 14.0 to 19.3 fF against 20 fF; feedback clocks 10.9 to 14.8 fF against
-15 fF; phase outputs 5.5 to 6.8 fF against 7 fF; vbp and vbn 52.8 and
-48.9 fF against 50 fF. The leaves carry the inner nodes' wiring (nopg 6 to
-15 fF a node, phase buffer 3.5 and 3.9 fF, the NAND's vp 3 fF). On the
-extraction the wake bench reads 241.7 uW at tt, and the closed loop reads
-0.296 % INL at tt, 0.289 % at ss_cold and 0.281 % at ss_hot
-(``doc/runs.rst``). The inl bench at ff_cold did not finish on it within
-its 25 minutes, and the staircase and offset benches have not been run on
-it, so the rows of this datasheet are simulated on the schematic with the
-estimates.
+Every bench that holds the core simulates this extraction, and the leaves
+and the core's SPICE level carry no estimated wire loads, so the netlist
+that LVS compares is the one that a bench on the schematic would simulate.
+The switched capacitance is 0.516 pF at tt on the extraction against
+0.484 pF for the leaves alone, because of the top plates' wiring.
 
 .. image:: plots/core_layout.png
 
 Plots
 -----
 
-``stair_tt.png`` shows the codes of copies 0 and 16 (top) and the rail and
-vctrl (bottom) through the staircase at tt. ``transfer_tt.png`` shows the
-closed-loop ring frequency against the rail and the same ring's open-loop
-frequency against the mean vctrl of each level, at tt. Both are made by
-``make plots`` (``scripts/plots.tcl``) from the typical-corner runs of the
-whole sign-off run named above.
+``stair_tt.png`` shows the codes of copies 0 and 16, each over the window
+that it closes (top), and the rail and vctrl (bottom) through the staircase
+at tt. ``transfer_tt.png`` shows the closed-loop ring frequency against the
+rail and the same ring's open-loop frequency against the mean vctrl of each
+level at tt (top), and each level's distance from its end-point line in % of
+span at the four corners (bottom): the closed loop against the rail, and the
+open loop against vctrl, drawn at its level's rail. All come from the
+extracted core in the whole sign-off run that the README names, and are made
+by ``make plots`` (``scripts/plots.tcl``, which needs gnuplot).
 
 .. image:: plots/stair_tt.png
 .. image:: plots/transfer_tt.png

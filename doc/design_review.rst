@@ -76,9 +76,9 @@ was eased.
        INL budget carries the term.
      - inl bench prints the sum error at each packet release
        (``inl.sum_release_error_mv_N``) beside ``inl.closed_pct``, which is
-       0.271 to 0.346 % over the corners on the extracted core. Its rise from
-       0.90 to 1.40 V is within 3 % of f C1 Vcm / (C2 2 pi UGF) at tt, 13 % at
-       ss_cold, 21 % under at ss_hot and 26 % over at ff_cold, with the loop
+       0.269 to 0.342 % over the corners on the extracted core. Its rise from
+       0.90 to 1.40 V is within 4 % of f C1 Vcm / (C2 2 pi UGF) at tt, 14 % at
+       ss_cold, 21 % under at ss_hot and 25 % over at ff_cold, with the loop
        UGF of the ota bench (INL budget, section Budget at the four
        corners).
    * - 6
@@ -237,8 +237,8 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
        ramp, and a stopped inl deck is paused and resumed before its stop
        instead of run again from the start.
      - .ci/run prints its total CPU time; the README lists each run's:
-       121.6 CPU minutes for the whole run of commit eed8e1c, the longest
-       run 16.3 minutes.
+       111.7 CPU minutes for the whole run of commit 296a50c with the core
+       on its extraction, the longest run 17.0 minutes.
    * - 20
      - The INL bench's operating point at ss_cold converged only by
        ngspice's transient fallback.
@@ -382,15 +382,16 @@ and the sign-off benches run on the extraction.
        bench that holds the core runs on its extraction.
      - inl, stair and wake benches on the extraction at every corner in the
        whole sign-off run that the README names, each on its first attempt:
-       closed-loop INL 0.317, 0.271, 0.280 and 0.346 % at tt, ss_cold,
-       ss_hot and ff_cold.
+       closed-loop INL 0.308, 0.332, 0.269 and 0.342 % at tt, ss_cold,
+       ss_hot and ff_cold. The collapse deck outside CI still stopped at
+       ff_cold (finding 42).
    * - 40
      - Power at tt was 243.0 uW against 250, the OTA taking 101.7 uW, so
        any added switching load fails the row.
      - minor
      - The datasheet splits the power by block, and changes are checked
        against the split.
-     - wake bench at tt on the extraction (``wake.power_uw``, 241.7 uW);
+     - wake bench at tt on the extraction (``wake.power_uw``, 241.6 uW);
        ``make power`` splits it by block (Runs outside CI, section Analog
        power by block).
    * - 41
@@ -398,7 +399,7 @@ and the sign-off benches run on the extraction.
        under the 0.5 ns of the plan, and no bench held it.
      - minor
      - The core bench prints it at every corner.
-     - core bench, ``core.nonoverlap_ns`` (signoff/core.toml): 0.473 ns at
+     - core bench, ``core.nonoverlap_ns`` (signoff/core.toml): 0.472 ns at
        tt, 0.768 ns at ss_hot and 0.309 ns at ff_cold, the shortest of both
        edges in the three units at half the supply.
    * - 42

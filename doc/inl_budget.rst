@@ -48,10 +48,10 @@ names, as the inl bench prints them.
      - ss_hot
      - ff_cold
    * - Closed-loop INL (% of span)
-     - 0.317
-     - 0.271
-     - 0.280
-     - 0.346
+     - 0.308
+     - 0.332
+     - 0.269
+     - 0.342
    * - vcm term (%)
      - 0.000
      - 0.000
@@ -59,29 +59,33 @@ names, as the inl bench prints them.
      - 0.000
    * - mean term (%)
      - 0.002
-     - 0.004
      - 0.006
-     - 0.009
+     - 0.008
+     - 0.010
    * - release term (%)
      - 0.282
      - 0.203
-     - 0.267
+     - 0.269
      - 0.290
    * - rest (%)
-     - 0.037
-     - 0.073
-     - 0.070
-     - 0.071
+     - 0.036
+     - 0.131
+     - 0.022
+     - 0.067
 
 The release term is the ramp error and the settling residue together, and
 it leads at every corner. It follows the ring's top frequency against the
 loop bandwidth: at ff_cold the ring runs fastest (41.0 MHz at 1.40 V), and at
 ss_hot the OTA's loop unity-gain frequency is lowest (57 MHz against 92 MHz
 at tt). Against the schematic with estimated wire loads (0.291, 0.293, 0.258
-and 0.326 % in the sign-off run of commit eed8e1c) the extraction reads a
-little higher at tt, ss_hot and ff_cold and lower at ss_cold, and every
-corner keeps 0.05 % or more of room to the 0.40 % that leaves room for
-mismatch.
+and 0.326 % in the sign-off run of commit eed8e1c) the extraction reads
+0.01 to 0.04 % higher, and every corner keeps 0.058 % or more of room to
+the 0.40 % that leaves room for mismatch. The first level is now read
+1.55 us after the enable, where it had been read before the loop settled
+at ss_cold and ss_hot (Design failures). At ss_cold the rest holds
+0.13 %, the most of any corner, which the three named terms don't explain.
+Note that one run of the closed loop carries about 0.03 % of numerical
+spread (Design failures).
 
 The release error moves with the rail as the ramp error predicts. From 0.90
 to 1.40 V the inl bench's ``sum_release_error_mv`` rises by the amounts
@@ -99,8 +103,8 @@ at the same corner.
      - ff_cold
    * - Ring frequency, 0.90 to 1.40 V (MHz)
      - 6.71 to 32.87
-     - 5.41 to 26.90
-     - 5.47 to 26.67
+     - 5.40 to 26.89
+     - 5.48 to 26.66
      - 8.31 to 40.97
    * - Loop unity-gain frequency (MHz)
      - 91.7
@@ -108,18 +112,18 @@ at the same corner.
      - 57.1
      - 160.8
    * - Rise of the release error, measured (mV)
-     - 5.51
-     - 4.41
-     - 5.90
-     - 5.13
+     - 5.48
+     - 4.44
+     - 5.89
+     - 5.09
    * - Rise from the ramp error alone (mV)
      - 5.70
-     - 3.92
-     - 7.42
+     - 3.91
+     - 7.41
      - 4.06
 
-The two agree within 3 % at tt and 13 % at ss_cold. At ss_hot the measured
-rise is 21 % below the single-pole figure, and at ff_cold 26 % above it,
+The two agree within 4 % at tt and 14 % at ss_cold. At ss_hot the measured
+rise is 21 % below the single-pole figure, and at ff_cold 25 % above it,
 where a sixth of a 24 ns period less the non-overlap leaves the least time
 for the residue of the last packet to settle.
 

@@ -99,6 +99,7 @@ proc plot {spec_folder output} {
         "set key left bottom" \
         "plot [join $closed_plots {, }]" \
         "set ylabel 'open-loop error (% of span)'" \
+        "set key right bottom" \
         "plot [join $open_plots {, }]" \
         "unset multiplot"]
     exec gnuplot $script

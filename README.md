@@ -43,29 +43,28 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from the schematic (xschem leaves and the SPICE levels above them, with junction areas and estimated wire loads), simulated by one whole `.ci/run` in a clean clone with an empty HOME on commit eed8e1c (2026-12-23, 00:56 to 01:18 UTC). The core's estimated wire loads, inner nodes of the leaves included, come from the extraction of the drawn core. The core's own configuration, `signoff run signoff/core.toml`, ends SIGNOFF PASS (no DRC error, LVS match, its switched-capacitance row met on the extraction, the planted layout fault caught). `signoff run signoff/hushrail.toml` ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet. The rows of `signoff/hushrail.toml` run on the core's SPICE level and not yet on its extraction (`signoff/pending`, row core_extracted).
+All figures below come from one whole `.ci/run` in a clean clone with an empty HOME on commit 296a50c (2026-12-23, 08:52 to 09:11 UTC). Every bench that holds the core (inl, stair, wake) simulates the capacitance-only extraction of the drawn core, which holds the V-to-I, the ring, the phase buffers, the nopg and the switched capacitor; the bias block, the OTA and the rest of the integrator are schematics (xschem leaves and the SPICE levels above them, with junction areas and the top level's estimated wire loads). The offset bench holds the integrator and the three feedback units without the core, on their schematics, with the C1 top plates loaded so that C1 matches the extraction. `signoff run signoff/core.toml` ends SIGNOFF PASS (no DRC error, LVS match, the switched-capacitance row met on the extraction, the planted layout fault caught). `signoff run signoff/hushrail.toml` ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet. Every run went through on its first attempt, with no retry.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Closed-loop INL, % of span (at most 0.5) | 0.291 | 0.293 | 0.258 | 0.326 |
-| Open-loop INL of the same ring, % of span (printed) | 16.8 | 16.5 | 16.2 | 17.9 |
-| Frequency at 1.40 V, MHz (at most 45) | 32.68 | 26.81 | 26.58 | 40.62 |
-| Smallest staircase rise, counts (at least 50) | 68 | 56 | 53 | 88 |
+| Closed-loop INL, % of span (at most 0.5) | 0.308 | 0.332 | 0.269 | 0.342 |
+| Open-loop INL of the same ring, % of span (printed) | 17.4 | 16.7 | 16.6 | 18.3 |
+| Frequency at 1.40 V, MHz (at most 45) | 32.87 | 26.89 | 26.66 | 40.97 |
+| Smallest staircase rise, counts (at least 50) | 69 | 55 | 53 | 88 |
 | Most ring edges in one clock (at most 14) | 10 | 9 | 9 | 13 |
 | Ring edges lost by the counter (0) | 0 | 0 | 0 | 0 |
-| Shortest time between ring edges, ps (printed) | 894 | 824 | 1070 | 684 |
+| Shortest time between ring edges, ps (printed) | 826 | 801 | 1047 | 628 |
 | Flag delay, clocks (at most 64, at tt) | 57 | | | |
-| Staircase code against the datasheet line, mV (at most 40, at tt) | 25.67 | | | |
-| Wake-up to 1 % of the final frequency, us (at most 2) | 0.280 | 0.420 | 0.344 | 0.223 |
+| Staircase code against the datasheet line, mV (at most 40, at tt) | 21.82 | | | |
+| Wake-up to 1 % of the final frequency, us (at most 2) | 0.274 | 0.307 | 0.336 | 0.218 |
 | OTA phase margin, degrees (at least 60) | 101.0 | 105.9 | 99.5 | 98.8 |
-| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 243.0 | | | |
-| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -20.7 to 4.9 | | | |
+| Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 241.6 | | | |
+| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -16.5 to 8.9 | | | |
+| nopg non-overlap at half the supply, ns (printed, core bench) | 0.472 | | 0.768 | 0.309 |
 
-The INL is split by mechanism in `doc/inl_budget.rst`. vcm was settled to better than 0.001 mV at every level. A run that stops on a timestep too small is run again, as the command benches do. The inl decks are first paused 1 ns before the stop and resumed with their own options (in this run the closed loop at tt, once); the staircase and wake-up decks are run again with a changed option (in this run the staircase at tt once, and at ff_cold three times, the last with gmin at 1e-12 S). The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA loop unity-gain frequency 57 MHz (ss_hot) to 161 MHz (ff_cold) and DC gain 52.3 to 58.1 dB, disabled supply current 0.001 to 0.07 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.001 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet (`doc/datasheet.rst`) has the definitions and the plots.
+The INL is split by mechanism in the INL budget. vcm was settled to better than 0.001 mV at every level, and the first level is read 1.55 us after the enable, when the loop has settled at every corner. A run that stops on a timestep too small would be run again by its command bench and the retry printed, but every transient deck now gives tran a largest step of 0.25 ns, and no run of this CI run stopped. The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA loop unity-gain frequency 57 MHz (ss_hot) to 161 MHz (ff_cold) and DC gain 52.3 to 58.1 dB, disabled supply current 0.001 to 0.07 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.001 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet has the definitions, the power split by block and the plots.
 
-The OTA has a Miller capacitor of 0.43 pF, a nulling resistor of 16 squares and a 30/0.3 um second stage, for its phase margin at ff devices with wcs passives and for the closed-loop INL at ss devices with bcs passives, where sum must recover from one packet before the next. That costs about 40 % of the loop bandwidth against the earlier OTA, and the INL rose at tt (0.242 % before) while it fell at ss_cold and ss_hot (0.432 and 0.376 % before).
-
-Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in `doc/crossings.rst`, the rail collapse, the staircase at eight sub-clock offsets and the benches on the drawn core's extraction in `doc/runs.rst`. The collapse misses its recovery criterion at both corners, which is why the vctrl clamp stands in `signoff/pending`.
+Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in the record Crossings of the specification's ranges (every row met at the five crossings on the extraction), and the rail collapse, the staircase at eight sub-clock offsets, the power by block and the earlier runs on the drawn core's extraction in Runs outside CI. The collapse misses its recovery criterion at both corners without a vctrl clamp, and the clamps tried could not be shown idle in normal operation, so the clamp stands in `signoff/pending`.
 
 ## Building and testing
 
@@ -73,26 +72,29 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf, compiles the counter bank for the staircase, wake-up and collapse benches, writes the core's LVS netlists and draws the core (`layout/core.tcl` into `build/layout/core.gds`) |
+| `make` | netlists every xschem leaf, compiles the counter bank for the staircase, wake-up and collapse benches, and draws the core (`layout/core.tcl` into `build/layout/core.gds`) |
 | `make check` | the test command: the measurement tests, then `signoff run` on every configuration in `signoff/` (`core.toml`, then `hushrail.toml`) |
 | `make test` | the measurement tests alone |
 | `make stair` | the staircase at the typical corner, with the codes and the flag delay |
 | `make layout-png` | the plot of the drawn core in `doc/plots/core_layout.png` |
-| `make crossings`, `make inl-dense` | runs outside CI at the crossings of the specification's ranges, and the closed loop at eleven levels (results in `doc/crossings.rst`) |
-| `make collapse`, `make stair-offsets` | the rail collapse at ss_hot and ff_cold, and the staircase at eight sub-clock offsets at ss_hot (results in `doc/runs.rst`) |
+| `make crossings`, `make inl-dense` | runs outside CI at the crossings of the specification's ranges, and the closed loop at eleven levels (results in Crossings of the specification's ranges) |
+| `make collapse`, `make stair-offsets`, `make power` | the rail collapse at ss_hot and ff_cold, the staircase at eight sub-clock offsets at ss_hot, and the analog power at tt split by block (results in Runs outside CI) |
+| `make plots` | the datasheet's plots from the stair and inl runs of the last whole sign-off run |
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring; where a run stopped and was run again, every attempt is counted. The whole `.ci/run` took 21.5 minutes of wall time and printed 121.6 CPU minutes (user and system) for all its processes, within the budget of 140. The analysis times add up to 122.5 minutes. The longest run, inl at ff_cold, took 16.3 minutes of wall time against the 25-minute limit of a run. A second whole `.ci/run` on commit 30e0b48 (documents and pending list changed only) gave the same figures in 20.4 minutes and 116.1 CPU minutes.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring. The whole `.ci/run` took 19.0 minutes of wall time and printed 111.7 CPU minutes (user and system) for all its processes, within the budget of 130. The analysis times add up to 110.6 minutes. The longest run, inl at ff_cold, took 17.0 minutes of analysis time against the 25-minute limit of a run.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | ota | under 1 s | under 1 s | under 1 s | under 1 s |
-| inl (closed + open) | 9.6 + 3.0 min (closed loop stopped once, 0.2 min) | 7.5 + 2.6 min | 7.2 + 2.7 min | 12.9 + 3.4 min |
-| stair | 8.1 min (two attempts) | 4.5 min | 4.4 min | 14.5 min (four attempts) |
-| wake | 7.0 min | 5.3 min | 4.9 min | 9.4 min |
-| offset | 20.5 s a sample, 30 samples (10.3 min) | | | |
-| core (signoff/core.toml) | 2.0 min | | 1.4 min (ss_hot) | 1.9 min |
+| inl (closed + open) | 10.2 + 2.9 min | 8.3 + 2.5 min | 8.6 + 2.5 min | 13.6 + 3.5 min |
+| stair | 5.2 min | 3.8 min | 3.8 min | 6.8 min |
+| wake | 6.2 min | 4.7 min | 4.5 min | 8.8 min |
+| offset | 20.4 s a sample, 30 samples (10.2 min) | | | |
+| core (signoff/core.toml) | 1.8 min | | 1.2 min | 1.6 min |
+
+Later commits change only documents, the plots and the plot script, and were not run through CI.
 
 ## Layout of the repository
 
