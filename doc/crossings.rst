@@ -98,6 +98,14 @@ ota, inl and stair benches and for the core bench at ss_bcs_hot, ff_wcs_cold
 and ff_low_hot. Where it differed, the table gives both. No run stopped on a
 timestep too small in either, so none was retried.
 
+Both runs came before commit 703497d, which reads the closed loop's first
+level 1.55 us after the enable instead of 0.95 us, because at ss_cold and
+ss_hot that level had been read about 0.15 % fast (Design failures). That
+moved the INL by up to 0.06 % of span at the sign-off corners, so the INL at
+the two crossings of ss devices with bcs passives may also move by that
+much, which leaves both under the 0.5 % limit. The crossings were not run
+again after that commit.
+
 Every row with a limit is met at every crossing.
 
 Shortest benches at every crossing

@@ -431,8 +431,8 @@ Timestep stops came from ngspice's step growth
   only moved the stops. Every transient deck now gives tran a largest step of
   0.25 ns (its fourth argument). The inl, staircase and wake-up benches on
   the extraction then ran through on their first attempt at every corner
-  (signoff sim of each at each corner on commit 27fb40b, and the whole
-  sign-off run that the README names), and the closed loop at tt is cheaper
+  (signoff sim of each at each corner on 2026-12-23, and the whole sign-off
+  run that the README names), and the closed loop at tt is cheaper
   than on the SPICE level without the limit (580.8 against 749.5 s in the
   runs of the Design review, section Review of the drawn core). The retry
   ladders stay as a fallback, and a bench still prints every retry that it
