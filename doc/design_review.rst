@@ -153,8 +153,8 @@ was eased.
        is parked at vdda.
      - ``make collapse`` at ss_hot and ff_cold (Runs outside CI, section
        Rail collapse): without a clamp the worst window 32 clocks after the
-       return is 20.07 % of span off at ss_hot (schematic) and 7.10 % at
-       ff_cold (extraction, 2026-12-23), against 1 %.
+       return is 20.05 % of span off at ss_hot and 7.10 % at ff_cold, on
+       the extraction (2026-12-23), against 1 %.
 
 The headroom of the PMOS input pair at Vcm = 0.45 V and of the sum switches
 at ss, 1.08 V and -40 C was not shown as a fault for lack of threshold data;

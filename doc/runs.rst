@@ -205,6 +205,23 @@ counts against 69.6. The loop then overshoots by up to 6 counts and is within
 nothing is left once the loop has settled. This is the windup that the vctrl
 clamp is meant to remove, and the clamp has to be built.
 
+On the extraction with the largest step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since commit 27fb40b ``benches/runs.toml`` simulates the core's extraction
+and the collapse deck gives tran a largest step of 0.25 ns. Without a clamp
+the collapse at ss_hot was run on commit a36bff7 on 2026-12-23 (``signoff
+sim benches/runs.toml collapse --corner ss_hot``, 474.1 s of analysis time,
+first attempt): the flag is held through the collapse (0 windows low), the
+worst window 32 clocks or more after its step is 20.05 % of span off, the
+last window outside 1 % ends 96 clocks after the return, the flag falls 50
+clocks after the step to 1.2 V, and at most 6 ring edges fall in one clock.
+At ff_cold the same deck on commit 27fb40b stopped on a timestep too small
+at 3.88 us; paused 1 ns before the stop and resumed by hand, it read 7.10 %
+of span and 72 clocks. The two clamps tried on these decks and their
+figures are in Design failures and in the vctrl_clamp row of the pending
+list.
+
 Sign-off benches on the compacted core's extraction
 ---------------------------------------------------
 
