@@ -58,29 +58,33 @@ xswitch0 vdda vssa sum phi1_0 phi1b_0 phi2_0 phi2b_0 topa_0 topb_0 fc_switch
 xswitch1 vdda vssa sum phi1_1 phi1b_1 phi2_1 phi2b_1 topa_1 topb_1 fc_switch
 xswitch2 vdda vssa sum phi1_2 phi1b_2 phi2_2 phi2b_2 topa_2 topb_2 fc_switch
 
-* wire loads as in the core and the top level
-cw_fb_clk0 fb_clk0 vssa 10f
-cw_fb_clk1 fb_clk1 vssa 10f
-cw_fb_clk2 fb_clk2 vssa 10f
-cw_phi1_0 phi1_0 vssa 10f
-cw_phi1b_0 phi1b_0 vssa 10f
-cw_phi2_0 phi2_0 vssa 10f
-cw_phi2b_0 phi2b_0 vssa 10f
-cw_phi1_1 phi1_1 vssa 10f
-cw_phi1b_1 phi1b_1 vssa 10f
-cw_phi2_1 phi2_1 vssa 10f
-cw_phi2b_1 phi2b_1 vssa 10f
-cw_phi1_2 phi1_2 vssa 10f
-cw_phi1b_2 phi1b_2 vssa 10f
-cw_phi2_2 phi2_2 vssa 10f
-cw_phi2b_2 phi2b_2 vssa 10f
+* wire loads, as the core's extraction has them (feedback clocks 11 to
+* 15 fF, phase lines 13 to 19 fF, 23 fF of sum inside the core) and as the
+* top level estimates them (30 fF more on sum, 20 fF on vctrl)
+cw_fb_clk0 fb_clk0 vssa 13f
+cw_fb_clk1 fb_clk1 vssa 13f
+cw_fb_clk2 fb_clk2 vssa 13f
+cw_phi1_0 phi1_0 vssa 16f
+cw_phi1b_0 phi1b_0 vssa 16f
+cw_phi2_0 phi2_0 vssa 16f
+cw_phi2b_0 phi2b_0 vssa 16f
+cw_phi1_1 phi1_1 vssa 16f
+cw_phi1b_1 phi1b_1 vssa 16f
+cw_phi2_1 phi2_1 vssa 16f
+cw_phi2b_1 phi2b_1 vssa 16f
+cw_phi1_2 phi1_2 vssa 16f
+cw_phi1b_2 phi1b_2 vssa 16f
+cw_phi2_2 phi2_2 vssa 16f
+cw_phi2b_2 phi2b_2 vssa 16f
+* The C1 top plates get 5.3 fF each, which sets the units' C1 to the
+* extraction's 0.516 pF at tt.
 cw_topa_0 topa_0 vssa 5.3f
 cw_topb_0 topb_0 vssa 5.3f
 cw_topa_1 topa_1 vssa 5.3f
 cw_topb_1 topb_1 vssa 5.3f
 cw_topa_2 topa_2 vssa 5.3f
 cw_topb_2 topb_2 vssa 5.3f
-cw_sum sum vssa 30f
+cw_sum sum vssa 53f
 cw_vctrl vctrl vssa 20f
 * V-to-I gate on vctrl
 xvi_gate vssa vctrl vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -391,7 +391,8 @@ and the sign-off benches run on the extraction.
      - minor
      - The datasheet splits the power by block, and changes are checked
        against the split.
-     - wake bench at tt on the extraction (``wake.power_uw``, 241.6 uW);
+     - wake bench at tt on the extraction in the whole sign-off run that
+       the README names (``wake.power_uw``, 241.6 uW);
        ``make power`` splits it by block (Runs outside CI, section Analog
        power by block).
    * - 41
@@ -399,9 +400,10 @@ and the sign-off benches run on the extraction.
        under the 0.5 ns of the plan, and no bench held it.
      - minor
      - The core bench prints it at every corner.
-     - core bench, ``core.nonoverlap_ns`` (signoff/core.toml): 0.472 ns at
-       tt, 0.768 ns at ss_hot and 0.309 ns at ff_cold, the shortest of both
-       edges in the three units at half the supply.
+     - core bench, ``core.nonoverlap_ns`` (signoff/core.toml), in the whole
+       sign-off run that the README names: 0.472 ns at tt, 0.768 ns at
+       ss_hot and 0.309 ns at ff_cold on the extraction, the shortest of
+       both edges in the three units at half the supply.
    * - 42
      - The vctrl clamp was dropped for stops that finding 39 may explain.
        Without it the code is 20 % of span off 32 clocks after a rail

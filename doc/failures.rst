@@ -448,8 +448,11 @@ The offset bench lost its C1 wiring with the leaves' estimates
   packets were 6.3 % short, about 23 mV of rail at 1.15 V. The C1 top plates
   are now ports of fc_switch, and the offset bench loads each with 5.3 fF,
   which gives 0.516 pF at tt as the extraction has it (0.5158 against
-  0.5164 pF). The nopg inner nodes carry no wiring in that bench, so its
-  non-overlap is shorter than the drawn one (0.24 against 0.47 ns at tt).
+  0.5164 pF). Its feedback clocks, phase lines and sum now carry the
+  extraction's wiring too (13, 16 and 53 fF, against 10, 10 and 30 fF of an
+  older estimate), which moved the offset by less than 0.1 mV. The nopg
+  inner nodes carry no wiring in that bench, so its non-overlap is shorter
+  than the drawn one (0.24 against 0.47 ns at tt).
 
 The core bench found no ring period at ss and -40 C
   With vctrl held 0.38 V below vdda, the extracted core's ring runs at
