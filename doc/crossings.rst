@@ -103,8 +103,10 @@ level 1.55 us after the enable instead of 0.95 us, because at ss_cold and
 ss_hot that level had been read about 0.15 % fast (Design failures). That
 moved the INL by up to 0.06 % of span at the sign-off corners, so the INL at
 the two crossings of ss devices with bcs passives may also move by that
-much, which leaves both under the 0.5 % limit. The crossings were not run
-again after that commit.
+much, which leaves both under the 0.5 % limit. They also came before
+commit a2a3542, which gives the offset bench's clocks, phase lines and sum
+the extraction's wiring (at tt that moved the offset by less than 0.1 mV).
+The crossings were not run again after either commit.
 
 Every row with a limit is met at every crossing.
 

@@ -209,7 +209,7 @@ the 1.00 V threshold of 116, and 13 of the 32 copies do not raise the flag.
 
 The 3-sigma offset referred to the rail, from 30 fixed-seed mismatch samples
 of the integrator and the three feedback units clocked at the 1.15 V
-frequency, spans -16.5 to 8.9 mV at tt, against a limit of +-40 mV. The units'
+frequency, spans -16.4 to 8.9 mV at tt, against a limit of +-40 mV. The units'
 C1 top plates carry 5.3 fF each in that bench, which gives them the 0.516 pF
 of the extraction.
 

@@ -237,8 +237,8 @@ staircase and of a run at ss_cold with the rail at 1.40 V.
        ramp, and a stopped inl deck is paused and resumed before its stop
        instead of run again from the start.
      - .ci/run prints its total CPU time; the README lists each run's:
-       111.7 CPU minutes for the whole run of commit 296a50c with the core
-       on its extraction, the longest run 17.0 minutes.
+       116.0 CPU minutes for the whole run of commit a2a3542 with the core
+       on its extraction, the longest run 18.0 minutes.
    * - 20
      - The INL bench's operating point at ss_cold converged only by
        ngspice's transient fallback.

@@ -16,8 +16,9 @@ C {iopin.sym} -400 -240 0 0 {name=p9 lab=topb}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1a model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=topa}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vssa}
-T {7.25u square, 80 fF, with 5.7 fF of drawn
-top-plate wiring one sixth of C1 (0.514 pF),
+T {7.25u square, 80 fF, with about 5.3 fF of
+drawn top-plate wiring one sixth of C1 (0.516 pF
+at tt on the extraction),
 bottom plate on vssa keeps its
 parasitic off the switched node} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MSa l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -53,8 +54,9 @@ charge at release} 1200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C1b model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l15 lab=topb}
 C {lab_pin.sym} 1680 30 0 1 {name=l16 lab=vssa}
-T {7.25u square, 80 fF, with 5.7 fF of drawn
-top-plate wiring one sixth of C1 (0.514 pF),
+T {7.25u square, 80 fF, with about 5.3 fF of
+drawn top-plate wiring one sixth of C1 (0.516 pF
+at tt on the extraction),
 bottom plate on vssa keeps its
 parasitic off the switched node} 1620 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSb l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -43,7 +43,7 @@ The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V f
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a clean clone with an empty HOME on commit 296a50c (2026-12-23, 08:52 to 09:11 UTC). Every bench that holds the core (inl, stair, wake) simulates the capacitance-only extraction of the drawn core, which holds the V-to-I, the ring, the phase buffers, the nopg and the switched capacitor; the bias block, the OTA and the rest of the integrator are schematics (xschem leaves and the SPICE levels above them, with junction areas and the top level's estimated wire loads). The offset bench holds the integrator and the three feedback units without the core, on their schematics, with the C1 top plates loaded so that C1 matches the extraction. `signoff run signoff/core.toml` ends SIGNOFF PASS (no DRC error, LVS match, the switched-capacitance row met on the extraction, the planted layout fault caught). `signoff run signoff/hushrail.toml` ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet. Every run went through on its first attempt, with no retry.
+All figures below come from one whole `.ci/run` in a clean clone with an empty HOME on commit a2a3542 (2026-12-23, 09:27 to 09:47 UTC). Every bench that holds the core (inl, stair, wake) simulates the capacitance-only extraction of the drawn core, which holds the V-to-I, the ring, the phase buffers, the nopg and the switched capacitor; the bias block, the OTA and the rest of the integrator are schematics (xschem leaves and the SPICE levels above them, with junction areas and the top level's estimated wire loads). The offset bench holds the integrator and the three feedback units without the core, on their schematics, with the C1 top plates loaded so that C1 matches the extraction. `signoff run signoff/core.toml` ends SIGNOFF PASS (no DRC error, LVS match, the switched-capacitance row met on the extraction, the planted layout fault caught). `signoff run signoff/hushrail.toml` ends SIGNOFF OPEN: every transistor row is met, the stretch row of 0.2 % INL is missed at every corner and gates nothing, and the rows of the model, the logic bench and the flow stand in `signoff/pending` with every part not built yet. Every run went through on its first attempt, with no retry.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ All figures below come from one whole `.ci/run` in a clean clone with an empty H
 | Wake-up to 1 % of the final frequency, us (at most 2) | 0.274 | 0.307 | 0.336 | 0.218 |
 | OTA phase margin, degrees (at least 60) | 101.0 | 105.9 | 99.5 | 98.8 |
 | Analog power with the rail at 1.40 V, uW (at most 250, at tt) | 241.6 | | | |
-| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -16.5 to 8.9 | | | |
+| Offset referred to the rail, mV, mean -3 sigma to mean +3 sigma of 30 samples (within +-40, at tt) | -16.4 to 8.9 | | | |
 | nopg non-overlap at half the supply, ns (printed, core bench) | 0.472 | | 0.768 | 0.309 |
 
 The INL is split by mechanism in the INL budget. vcm was settled to better than 0.001 mV at every level, and the first level is read 1.55 us after the enable, when the loop has settled at every corner. A run that stops on a timestep too small would be run again by its command bench and the retry printed, but every transient deck now gives tran a largest step of 0.25 ns, and no run of this CI run stopped. The staircase and wake-up figures come from the counter bank replayed in Icarus from the crossings that the decks wrote, with the crossing times interpolated between timepoints. Other figures of the same run: OTA loop unity-gain frequency 57 MHz (ss_hot) to 161 MHz (ff_cold) and DC gain 52.3 to 58.1 dB, disabled supply current 0.001 to 0.07 uA, vcm moved by at most 0.41 mV at enable, disabled ring nodes within 0.001 mV of a rail, and no brown-out flag raised in the wake-up runs. The datasheet has the definitions, the power split by block and the plots.
@@ -83,18 +83,18 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
-Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring. The whole `.ci/run` took 19.0 minutes of wall time and printed 111.7 CPU minutes (user and system) for all its processes, within the budget of 130. The analysis times add up to 110.6 minutes. The longest run, inl at ff_cold, took 17.0 minutes of analysis time against the 25-minute limit of a run.
+Each bench run is one ngspice thread. The times below are ngspice's own analysis times (`rusage time`) of the same `.ci/run`, on 8 cores with nothing else running. The inl bench is its closed loop plus its open ring. The whole `.ci/run` took 20.0 minutes of wall time and printed 116.0 CPU minutes (user and system) for all its processes, within the budget of 130. The analysis times add up to 114.9 minutes. The longest run, inl at ff_cold, took 18.0 minutes of analysis time against the 25-minute limit of a run. An earlier whole `.ci/run` on commit 296a50c, whose offset bench had lighter wire loads, gave the same figures but the offset (-16.5 to 8.9 mV) in 19.0 minutes and 111.7 CPU minutes.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | ota | under 1 s | under 1 s | under 1 s | under 1 s |
-| inl (closed + open) | 10.2 + 2.9 min | 8.3 + 2.5 min | 8.6 + 2.5 min | 13.6 + 3.5 min |
-| stair | 5.2 min | 3.8 min | 3.8 min | 6.8 min |
-| wake | 6.2 min | 4.7 min | 4.5 min | 8.8 min |
-| offset | 20.4 s a sample, 30 samples (10.2 min) | | | |
+| inl (closed + open) | 10.4 + 3.1 min | 8.4 + 2.6 min | 9.0 + 2.6 min | 14.0 + 4.0 min |
+| stair | 5.2 min | 4.1 min | 3.9 min | 7.1 min |
+| wake | 6.5 min | 4.8 min | 4.7 min | 9.7 min |
+| offset | 20.7 s a sample, 30 samples (10.3 min) | | | |
 | core (signoff/core.toml) | 1.8 min | | 1.2 min | 1.6 min |
 
-Later commits change only documents, the plots and the plot script, and were not run through CI.
+Later commits change only documents and schematic text, and were not run through CI.
 
 ## Layout of the repository
 
