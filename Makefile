@@ -14,9 +14,9 @@ REPLAY_QUICK := build/cosim/phase_replay_quick.vvp
 CONFIG      := signoff/hushrail.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist cosim layout test check stair stair-offsets collapse plots clean
+.PHONY: all netlist cosim model layout test check stair stair-offsets collapse plots clean
 
-all: netlist cosim layout
+all: netlist cosim model layout
 
 netlist: $(NETLISTS)
 
@@ -50,7 +50,23 @@ $(REPLAY_QUICK): $(REPLAY_SOURCES)
 	@mkdir -p build/cosim
 	iverilog -g2012 -s phase_replay -P phase_replay.QUALIFY_WINDOWS=1 -o $@ $^
 
-test:
+# the real-number model with the counter, and the same with RA and RB held at Vcm
+MODEL_SOURCES := models/hushrail_model.sv $(RTL) benches/model/model_run.sv
+model: build/model/model_run.vvp build/model/model_run_fixed_sum.vvp build/logic/logic_bench.vvp
+
+build/model/model_run.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s model_run -o $@ $^
+
+build/model/model_run_fixed_sum.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s model_run -P model_run.SUM_FEEDS_RESISTORS=0 -o $@ $^
+
+build/logic/logic_bench.vvp: models/hushrail_model.sv $(RTL) benches/logic/logic_bench.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s logic_bench -o $@ $^
+
+test: model
 	tclsh tests/all.tcl
 
 # Every configuration in signoff/ runs whole, each even if another fails.
