@@ -138,3 +138,20 @@ proc inl::report {rows open_frequencies} {
     }
     puts [format "vcm_error_max_mv = %.4f" $worst_vcm]
 }
+
+# Rail at which the code (9.6 counts per MHz) crosses a threshold, between
+# the two closed-loop levels that bracket it.
+proc inl::rail_at_code {rows code} {
+    set codes [lmap row $rows { expr {9.6 * [dict get $row f]} }]
+    if {[lsort -real $codes] ne $codes} { error "inl: codes do not rise with the rail" }
+    set previous {}
+    foreach row $rows level $codes {
+        if {$previous ne "" && $level >= $code} {
+            lassign $previous rail_low code_low
+            set rail [dict get $row rail]
+            return [expr {$rail_low + ($code - $code_low) * ($rail - $rail_low) / ($level - $code_low)}]
+        }
+        set previous [list [dict get $row rail] $level]
+    }
+    error "inl: code $code lies outside the levels"
+}

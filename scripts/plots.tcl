@@ -1,8 +1,9 @@
-# Datasheet plots from the stair and inl runs of a sign-off run.
+# Datasheet plots from the stair, inl and model runs of a sign-off run.
 # usage: tclsh plots.tcl SPEC_FOLDER OUTPUT_FOLDER
 
 source [file join [file dirname [info script]] stair.tcl]
 source [file join [file dirname [info script]] inl.tcl]
+source [file join [file dirname [info script]] model_spectrum.tcl]
 
 proc write_lines {path lines} {
     set file [open $path w]
@@ -59,6 +60,12 @@ proc plot {spec_folder output} {
         list [dict get $row rail] [dict get $row vctrl] [dict get $row f] $frequency
     }]
 
+    # rail at which the flag trips with the threshold at the datasheet's 1.00 V code
+    foreach corner $plots::corners {
+        set corner_rows [inl::closed_levels [measure::read_values [file join $spec_folder inl $corner inl_closed.txt]]]
+        puts [format "flag trips below %.3f V at %s (threshold 116)" [inl::rail_at_code $corner_rows 116] $corner]
+    }
+
     # errors against the end-point lines at every corner
     set closed_plots {}
     set open_plots {}
@@ -68,6 +75,18 @@ proc plot {spec_folder output} {
         lappend closed_plots "'$path' using 1:2 with linespoints title '$corner'"
         lappend open_plots "'$path' using 1:3 with linespoints title '$corner'"
     }
+
+    # ripple spectrum of the model at ss_hot, in dB against the tone, to 1 MHz
+    set codes [model_spectrum::read_codes [file join $spec_folder model ss_hot ripple.txt]]
+    set powers [model_spectrum::bin_powers $codes]
+    set count [llength $codes]
+    set tone [lindex $powers 131]
+    set lines {}
+    for {set k 1} {$k * 3125.0 / $count <= 1000.0} {incr k} {
+        set power [expr {max([lindex $powers $k], 1e-30 * $tone)}]
+        lappend lines "[expr {$k * 3125.0 / $count}] [expr {10 * log10($power / $tone)}]"
+    }
+    write_lines [file join $work spectrum.txt] $lines
 
     # wrdata writes one time column, then rail, vctrl and sum
     set script [file join $work plots.gp]
@@ -101,7 +120,15 @@ proc plot {spec_folder output} {
         "set ylabel 'open-loop error (% of span)'" \
         "set key right bottom" \
         "plot [join $open_plots {, }]" \
-        "unset multiplot"]
+        "unset multiplot" \
+        "set terminal pngcairo size 720,400 font 'sans,10' noenhanced" \
+        "set output '[file join $output ripple_ss_hot.png]'" \
+        "set xlabel 'frequency (kHz)'" \
+        "set ylabel 'dB against the tone'" \
+        "set xrange \[0:1000\]" \
+        "set yrange \[-120:5\]" \
+        "unset key" \
+        "plot '[file join $work spectrum.txt]' with impulses"]
     exec gnuplot $script
     file delete -force $work
 }

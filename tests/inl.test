@@ -176,4 +176,25 @@ test paused-deck-no-tran "a deck without its tran line fails" -body {
     inl_bench::paused_deck {.control {op} .endc} {1e-6}
 } -returnCodes error -match glob -result {*exactly one tran*}
 
+
+test trip-between "rail of a code between two levels" -body {
+    set rows [list [dict create rail 0.90 f 6.0] [dict create rail 1.00 f 11.0] [dict create rail 1.10 f 16.0]]
+    format %.4f [inl::rail_at_code $rows 120]
+} -result {1.0300}
+
+test trip-first-pair "rail of a code between the first two levels" -body {
+    set rows [list [dict create rail 0.90 f 6.0] [dict create rail 1.00 f 11.0] [dict create rail 1.10 f 16.0]]
+    format %.4f [inl::rail_at_code $rows 76.8]
+} -result {0.9400}
+
+test trip-outside "a code above every level fails" -body {
+    set rows [list [dict create rail 0.90 f 6.0] [dict create rail 1.00 f 11.0]]
+    inl::rail_at_code $rows 200
+} -returnCodes error -match glob -result {*outside the levels}
+
+test trip-falling "codes that fall with the rail fail" -body {
+    set rows [list [dict create rail 0.90 f 11.0] [dict create rail 1.00 f 6.0] [dict create rail 1.10 f 16.0]]
+    inl::rail_at_code $rows 150
+} -returnCodes error -match glob -result {*do not rise*}
+
 cleanupTests
