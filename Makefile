@@ -152,3 +152,9 @@ inl-dense: all layout
 .PHONY: power
 power: all
 	signoff sim benches/runs.toml power --corner tt -j 1 --out build/power
+
+# The phase counter through the stock flow, with its routing, slack and power
+# figures. The flow's work folders are under build/flow/run.
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl build/flow/run

@@ -66,6 +66,25 @@ The INL is split by mechanism in the INL budget. vcm was settled to better than 
 
 Runs outside CI are recorded with their commands and the netlists they used: the crossings of the specification's ranges and the eleven-level closed loop in the record Crossings of the specification's ranges (every row met at the five crossings on the extraction), and the rail collapse, the staircase at eight sub-clock offsets, the power by block and the earlier runs on the drawn core's extraction in Runs outside CI. The collapse misses its recovery criterion at both corners without a vctrl clamp, and the clamps tried could not be shown idle in normal operation, so the clamp stands in `signoff/pending`.
 
+## Phase counter in the stock flow
+
+`make flow` takes the phase counter (`rtl/phase_counter.sv`) through the stock OpenROAD flow (ORFS) on the ihp-sg13g2 platform and prints its figures. The flow's configuration is in `flow/` (the design's `config.mk`, the SDC, and the track and global-routing scripts), and `scripts/flow.tcl` runs it in `build/flow/run`. It needs the OpenROAD flow scripts under `FLOW_HOME`, with their OpenROAD and Yosys. Yosys reads the SystemVerilog with its slang front end. The core is square at 40 % utilisation (177 um by 177 um with the power ring), and the routed block holds 560 cells, 77 of them flip-flops.
+
+The clock is 100 MHz. The SDC gives threshold, rst_n and the outputs 2 ns of input and output delay. The ring phases and en are asynchronous to the clock and land on two-register synchronisers, so they get a 3 ns bound to the first register and no hold check. A 5 % derate (0.95 early, 1.05 late) applies to cells and nets at every corner. The flow repairs setup and hold at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) corner of the cell library, with a hold margin of 0.1 ns. As the platform needs, the clock tree has at most 8 sinks a cluster, the routing tracks sit on the cells' grid (0.48 um by 0.42 um), global routing keeps 30 % of each layer free, and the fill has no decap cells.
+
+The flow itself reports only the worst slack over both corners. So after the flow, `scripts/flow_sta.tcl` times the final database once for each corner with that corner's Liberty alone, the SDC and the flow's own extraction, and `scripts/flow.tcl` stops if its worst setup slack is more than 0.02 ns from the flow's. The routing violations come from the detailed router's DRC report and the power from the flow's final report. A missing report, a line that can't be read or a failed step ends the script with an error. The sign-off bench flow runs the same script in its own folder, once, because the flow covers its corners itself.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Routing violations (`flow.route_violations`) | 0 | 0 |
+| Setup slack at the slow corner, ns (`flow.setup_slack_slow_ns`) | 2.7058 | at least 0 |
+| Setup slack at the fast corner, ns (`flow.setup_slack_fast_ns`) | 2.8822 | at least 0 |
+| Hold slack at the slow corner, ns (`flow.hold_slack_slow_ns`) | 0.3681 | at least 0 |
+| Hold slack at the fast corner, ns (`flow.hold_slack_fast_ns`) | 0.1042 | at least 0 |
+| Power, larger of the two corners, uW (`flow.power_uw`) | 1360.0 | printed |
+
+These figures come from `make flow` and from `signoff sim signoff/hushrail.toml flow` on the same commit, which printed the same values. The setup slack at both corners is that of the 3 ns bound on the ring phases. The slowest path between registers (a phase sample to brownout) has 3.89 ns of slack at the slow corner. The power is the fast corner's and is estimated without simulated activity, from the timer's default switching at the inputs, so it is a rough figure. Both corners use the one extraction of the flow. One `make flow` took 1.6 minutes of wall time and 2.1 CPU minutes (user and system) with two threads.
+
 ## Building and testing
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with XSPICE's d_cosim for the rail-collapse run), Icarus Verilog, Magic and KLayout (for the drawn core), tclsh with tcltest, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners of the specification and holds each figure to its limit; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -80,6 +99,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45 (with 
 | `make crossings`, `make inl-dense` | runs outside CI at the crossings of the specification's ranges, and the closed loop at eleven levels (results in Crossings of the specification's ranges) |
 | `make collapse`, `make stair-offsets`, `make power` | the rail collapse at ss_hot and ff_cold, the staircase at eight sub-clock offsets at ss_hot, and the analog power at tt split by block (results in Runs outside CI) |
 | `make plots` | the datasheet's plots from the stair and inl runs of the last whole sign-off run |
+| `make flow` | the phase counter through the stock OpenROAD flow, with its routing violations, slack at the slow and fast corners and power |
 
 `.ci/run` installs what it needs, calls `make check` and prints its total CPU time. `make plots` needs gnuplot (Debian package gnuplot-nox).
 
@@ -104,6 +124,7 @@ Later commits change only documents and schematic text, and were not run through
 | `layout/` | the Magic Tcl script that draws the core |
 | `spice/` | the SPICE levels above the leaves |
 | `rtl/` | the phase counter |
+| `flow/` | the phase counter's configuration and SDC for the stock flow |
 | `benches/` | ngspice decks, and the SystemVerilog counter bank that replays their phases (`benches/cosim/`) |
 | `scripts/` | Tcl measurements that turn a bench's data into figures |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
