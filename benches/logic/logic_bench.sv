@@ -105,6 +105,9 @@ module logic_bench;
       if (brownout !== expect_brownout)
         fail($sformatf("brownout %b, expected %b (code %0d, threshold %0d)",
                        brownout, expect_brownout, code, threshold));
+      if (window_closed && !check_code)
+        $display("logic_bench: %s, window not held: code %0d, model edges %0d",
+                 case_name, code, expect_code);
       if (window_closed && check_code) begin
         windows_checked++;
         if (code_valid) valid_codes++;
