@@ -96,7 +96,7 @@ module hushrail_model #(
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "hushrail_model: cannot open %s", path);
     for (int which = RA; which <= MEAN; which++) rows[which] = 0;
-    units = 0; vdd = -1; vcm = -1; c2 = -1; ota_gain = -1; ota_ugf = -1; ota_vq = -1; rb = -1; jitter = -1;
+    units = 0; vdd = -1; vcm = -1; c2 = -1; ota_gain = -1; ota_ugf = -1; ota_vq = 1e9; rb = -1; jitter = -1;
     while ($fgets(line, fd)) begin
       count = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
       if (count <= 0 || key.substr(0, 0) == "#") continue;
@@ -120,7 +120,7 @@ module hushrail_model #(
       else $fatal(1, "hushrail_model: unknown item %s in %s", key, path);
     end
     $fclose(fd);
-    if (vdd <= 0 || vcm <= 0 || c2 <= 0 || ota_gain <= 0 || ota_ugf <= 0 || ota_vq < 0
+    if (vdd <= 0 || vcm <= 0 || c2 <= 0 || ota_gain <= 0 || ota_ugf <= 0 || ota_vq > 1e8
         || rb <= 0 || jitter < 0 || !(units == 1 || units == 3) || rows[RA] < 1 || rows[RING] < 2 || rows[C1X] < 1)
       $fatal(1, "hushrail_model: %s lacks an item", path);
   endtask

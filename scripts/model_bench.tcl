@@ -94,7 +94,7 @@ proc model_bench::main {} {
     }
 
     # block runs and the fit
-    set block_seconds [model_blocks::run $folder]
+    set block_seconds [dict get [model_blocks::run $folder] total]
     cd $folder
     set c2 [model_bench::capacitor $folder $root]
     model_fit::write blocks.txt model_parameters.txt
@@ -122,7 +122,10 @@ proc model_bench::main {} {
     puts [format "spur_khz = %.1f" [expr {[dict get $figures spur_bin] * $code_rate / $record / 1e3}]]
 
     # transistors at 1.20 V
-    lassign [model_blocks::agree $folder] counts transistor_code agree_seconds
+    set agree [model_blocks::agree $folder]
+    set transistor_code [dict get $agree code]
+    set agree_seconds [dict get $agree seconds]
+    puts "note: transistor window counts [dict get $agree counts]"
     puts [format "agree_cpu_s = %.1f" $agree_seconds]
     puts [format "transistor_code_1v20 = %.3f" $transistor_code]
     puts [format "agree_pct = %.3f" [agree_pct $model_code $transistor_code $low $high]]
