@@ -553,3 +553,16 @@ The collapse bench stops at ff_cold with and without a clamp
   stops therefore come from the step history, which any change of the
   circuit moves, and the step limit makes them rarer without removing them.
   Nothing was changed for them.
+
+Model against transistors at 1.20 V
+-----------------------------------
+
+The first model bench runs (``signoff sim signoff/hushrail.toml model`` at
+tt and ss_hot, 2026-12-23) read the model's code 1.30 % and 1.60 % of span
+above the transistors' edge count over four windows, against the 1 % row.
+The model takes its packets from runs in which the bench clocks the three
+feedback units evenly a third of a period apart, and those runs alone
+already place the 1.20 V code 0.4 to 0.9 % above the ring-clocked loop. The
+cause is not found yet. The dip of vctrl at each packet, which the model's
+one-pole OTA leaves out and which speeds the ring for a few ns, is the first
+suspect. The row stays pending.
