@@ -216,7 +216,8 @@ proc model_blocks::starving_current {rows} {
     return $points
 }
 
-# The vctrl at which the starving current is the given one.
+# The vctrl at which a falling curve (rows of vctrl and a current or a
+# frequency, ascending in vctrl) takes the given value, interpolated in log.
 proc model_blocks::vctrl_for_current {points current} {
     set logs {}
     foreach point [lreverse $points] {
@@ -402,12 +403,7 @@ proc model_blocks::curve_with {curve levels} {
 
 # vctrl at which the ring table runs at f; rows ascend in vctrl.
 proc model_blocks::ring_vctrl {ring f} {
-    set logs {}
-    foreach row [lreverse $ring] {
-        lassign $row vctrl frequency
-        lappend logs [list [expr {log($frequency)}] $vctrl]
-    }
-    return [model_blocks::interpolate $logs [expr {log($f)}]]
+    return [model_blocks::vctrl_for_current $ring $f]
 }
 
 proc model_blocks::ring {folder resistors supply} {
