@@ -69,7 +69,8 @@ Pins
      - analog supply, 1.08 to 1.32 V
    * - vrail
      - input
-     - monitored rail, 0.9 to 1.4 V; draws 5.6 to 11.9 uA while enabled
+     - monitored rail, 0.9 to 1.4 V; draws 5.6 to 11.9 uA at tt while
+       enabled, in inverse proportion to RA at the other corners
    * - vcm
      - input
      - integrator common mode and reference, 0.45 V from at most 1 kOhm with

@@ -2,7 +2,9 @@
 // compare each sample with the one before and add up the phases that toggled,
 // which is the number of ring edges in that clock. A 32-clock sinc1 window
 // turns the edge count into code, and brownout compares code with threshold.
-// Outputs are qualified only after eight whole windows since reset or enable.
+// code_valid and brownout are qualified only after eight whole windows since
+// reset or enable; code is loaded at every window close, qualified or not,
+// and keeps its last value while en is low.
 
 `timescale 1ns / 1ps
 

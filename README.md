@@ -39,7 +39,7 @@ and the ring's own curve only leaves a residue. With RA = 80 kOhm, RB = 110 kOhm
 | hushrail | SPICE | vdda vssa vrail vcm ibias en ph0..ph14 | the analog top |
 | phase_counter | SystemVerilog | clk rst_n en ph[14:0] threshold[8:0] code[8:0] code_valid brownout | counts ring edges, sinc1 over 32 clocks, brown-out flag |
 
-The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V from at most 1 kOhm with 100 pF to ground), the 10 uA bias current, the enable and the clock come from the system. While en is low the OTA, the V-to-I and the bias are off, RA and RB are switched away from sum, sum is held at vcm with no DC current, and every ring node rests at a rail. The counter's outputs stay low for eight windows after reset and after en rises.
+The monitor runs from its own analog supply vdda (1.08 to 1.32 V). Vcm (0.45 V from at most 1 kOhm with 100 pF to ground), the 10 uA bias current, the enable and the clock come from the system. While en is low the OTA, the V-to-I and the bias are off, RA and RB are switched away from sum, sum is held at vcm with no DC current, and every ring node rests at a rail. code_valid and brownout stay low for eight windows after reset and after en rises. code is loaded at every window close, qualified or not, and keeps its last value while en is low, so it is read only with code_valid.
 
 ## Results
 
